@@ -1,8 +1,11 @@
 COSIM := build/cosim
 
-.PHONY: all calib test results clean
+.PHONY: all layout calib test results clean
 
-all: build/sar_cosim.so
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := opamp compmirror ladder collectors
+
+all: build/sar_cosim.so layout
 
 # LOGIC FOR D_COSIM
 # vlnggen names its library after the first source that ends in .v, so the
@@ -14,6 +17,16 @@ build/sar_cosim.so: rtl/sar_cal.sv rtl/sar_cosim.sv
 	cd $(COSIM) && ngspice vlnggen -- -sv --top-module sar_cosim $(CURDIR)/rtl/sar_cal.sv sar_cosim.v
 	test -f $(COSIM)/sar_cosim.so
 	cp $(COSIM)/sar_cosim.so $@
+
+# LAYOUT OF THE DRAWN BLOCKS
+# Each script draws its block into the folder that it runs in and writes CELL.gds.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	test -f $@
 
 # CALIBRATION AT THE TYPICAL CORNER
 calib: build/sar_cosim.so
@@ -32,4 +45,4 @@ results:
 	python3 doc/results.py
 
 clean:
-	rm -rf $(COSIM) build/sar_cosim.so
+	rm -rf $(COSIM) build/sar_cosim.so build/layout
