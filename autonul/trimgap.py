@@ -7,7 +7,13 @@ CODES = 1 << BITS
 FULL = CODES - 1
 
 # codes of the trim bench's operating points, in the order they are written
-POINT_CODES = (0,) + tuple(1 << bit for bit in range(BITS)) + (FULL,)
+SINGLE_CODES = (0,) + tuple(1 << bit for bit in range(BITS)) + (FULL,)
+
+# multi-bit codes that test the weights' superposition near mid-scale, where the
+# search ends for small offsets
+MULTI_CODES = (1023, 2047, 3071, 3072)
+
+POINT_CODES = SINGLE_CODES + MULTI_CODES
 
 
 class TrimDataError(ValueError):
@@ -39,13 +45,27 @@ def largest_gap(base, bit_weights, low, high):
     return max(upper - lower for lower, upper in zip(inside, inside[1:]))
 
 
+def code_sum(base, bit_weights, code):
+    """Correction value of one code from the single-bit weights."""
+    return base + sum(weight for bit, weight in enumerate(bit_weights) if code >> bit & 1)
+
+
+def superposition(offsets):
+    """Worst difference between a multi-bit point and the sum of its bits' weights."""
+    bit_weights = weights(offsets)
+    return max(abs(offsets[code] - code_sum(offsets[0], bit_weights, code))
+               for code in MULTI_CODES)
+
+
 def figures(offsets):
-    """range, cover and gap in volts from the offsets of the 14 trim points."""
+    """Trim figures in volts from the offsets of the trim points."""
     low, high = offsets[0], offsets[FULL]
     return {
         "range": (high - low) / 2,
         "cover": min(high, -low),
+        "untrimmed": (low + high) / 2,
         "gap": largest_gap(low, weights(offsets), low, high),
+        "superposition": superposition(offsets),
     }
 
 

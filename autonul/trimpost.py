@@ -20,7 +20,9 @@ def main():
 
     print(f"range_mv = {result['range'] * 1e3:.4f}")
     print(f"cover_mv = {result['cover'] * 1e3:.4f}")
+    print(f"untrimmed_mv = {result['untrimmed'] * 1e3:.4f}")
     print(f"gap_uv = {result['gap'] * 1e6:.3f}")
+    print(f"superposition_uv = {result['superposition'] * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-Autonul trim DAC, op-amp offset at the 14 trim points as a follower through the reset switches
+Autonul trim DAC, op-amp offset at the trim points as a follower through the reset switches
 
 .include follower_trim.inc
 
@@ -11,7 +11,9 @@ set numdgt=12
 * so that an operating point that fails leaves its line out instead of repeating
 * the last one.
 echo "" > trim_points.txt
-foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095
+* code 0, each bit alone and all ones give the weights. The multi-bit codes after
+* them show how far the DAC is from the sum of its weights.
+foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
   destroy all
   let rest = $code
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11

@@ -1,5 +1,15 @@
 * Whole circuit at gain 32 with both inputs at REF through the Hall plate model
 
+* LEAF BLOCKS AND TOP LEVEL
+.include ../circuits/opamp.spice
+.include ../circuits/compmirror.spice
+.include ../circuits/ladder.spice
+.include ../circuits/collectors.spice
+.include ../circuits/trimdrive.spice
+.include ../circuits/fbnet.spice
+.include ../circuits/inswitch.spice
+.include ../circuits/comparator.spice
+.include ../circuits/digbuf.spice
 .include ../circuits/autonul.spice
 
 * The comparator regenerates on fF nodes in a few ns. At the default reltol the

@@ -1,14 +1,6 @@
 * Autonul top level: leaf blocks, the calibration logic and its bridges
-
-.include opamp.spice
-.include compmirror.spice
-.include ladder.spice
-.include collectors.spice
-.include trimdrive.spice
-.include fbnet.spice
-.include inswitch.spice
-.include comparator.spice
-.include digbuf.spice
+* The leaves are wired here and included by the decks, so that a deck can put an
+* extracted netlist of a leaf in their place.
 
 .subckt autonul VDD VSS INP INN REF OUT IBIAS G1 G0 CLK RST_N DONE
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11

@@ -6,17 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from autonul.trimgap import (BITS, FULL, POINT_CODES, TrimDataError, code_sums, figures,
-                             largest_gap, read_points, weights)
+from autonul.trimgap import (BITS, FULL, MULTI_CODES, POINT_CODES, TrimDataError, code_sums,
+                             figures, largest_gap, read_points, superposition, weights)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 LSB = 40e-6
 
 # tt, 27 C run of the trim bench (trim_points_tt.txt), typed in from the file
-TT_V0 = -2.57707409070e-02
-TT_V1 = -2.57208004016e-02
-TT_V4095 = 2.256306217588e-02
+TT_V0 = -2.47783901690e-02
+TT_V1 = -2.47278578394e-02
+TT_V4095 = 2.369629470085e-02
+TT_V2047 = 2.532376240111e-03
+TT_SUM_2047 = 3.49256921120e-03
 
 
 def geometric(radix):
@@ -24,10 +26,13 @@ def geometric(radix):
 
 
 def offsets_from(base, bit_weights):
-    """The 14 trim points of an ideal, additive DAC."""
+    """The trim points of an ideal, additive DAC."""
     offsets = {0: base, FULL: base + sum(bit_weights)}
     for bit, weight in enumerate(bit_weights):
         offsets[1 << bit] = base + weight
+    for code in MULTI_CODES:
+        offsets[code] = base + sum(weight for bit, weight in enumerate(bit_weights)
+                                   if code >> bit & 1)
     return offsets
 
 
@@ -123,6 +128,42 @@ def test_weights_are_differences_from_code_zero():
     assert weights(offsets) == pytest.approx(geometric(1.77), rel=1e-9)
 
 
+# SUPERPOSITION
+
+def test_additive_dac_has_no_superposition_error():
+    assert superposition(offsets_from(-21e-3, geometric(1.77))) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(2047, 3072), (3072, 2047)])
+def test_superposition_takes_the_worst_point_of_either_sign(low_code, high_code):
+    # 0.96 mV below the weights' sum at one code, 0.39 mV above at the other
+    offsets = offsets_from(-21e-3, geometric(1.77))
+    offsets[low_code] -= 0.96e-3
+    offsets[high_code] += 0.39e-3
+    assert superposition(offsets) == pytest.approx(0.96e-3, rel=1e-9)
+    offsets[low_code] += 2 * 0.96e-3
+    assert superposition(offsets) == pytest.approx(0.96e-3, rel=1e-9)
+
+
+def test_superposition_leaves_the_gap_alone():
+    offsets = offsets_from(-21e-3, geometric(1.77))
+    clean = figures(offsets)
+    offsets[2047] -= 0.5e-3
+    bowed = figures(offsets)
+    assert bowed["gap"] == clean["gap"]
+    assert bowed["superposition"] == pytest.approx(0.5e-3, rel=1e-9)
+
+
+def test_bowed_file_gives_its_known_error():
+    # radix-1.77 weights, 40 uV LSB, V0 = -21 mV, additive but for code 2047
+    # (500 uV below its sum) and code 3072 (200 uV above)
+    offsets = read_points(CASES / "trim_points_bowed.txt")
+    result = figures(offsets)
+    assert result["superposition"] == pytest.approx(500e-6, rel=1e-6)
+    assert result["gap"] == pytest.approx(LSB, rel=1e-6)
+    assert result["untrimmed"] == pytest.approx(-21e-3 + sum(geometric(1.77)) / 2, rel=1e-9)
+
+
 # BENCH FILES
 
 def test_tt_file_gives_its_known_figures():
@@ -133,10 +174,12 @@ def test_tt_file_gives_its_known_figures():
     assert result["cover"] == pytest.approx(TT_V4095, rel=1e-9)
     assert result["gap"] == pytest.approx(TT_V1 - TT_V0, rel=1e-6)
     assert result["gap"] == pytest.approx(brute_gap(TT_V0, weights(offsets)), rel=1e-9)
+    assert result["untrimmed"] == pytest.approx((TT_V0 + TT_V4095) / 2, rel=1e-9)
+    assert result["superposition"] == pytest.approx(abs(TT_V2047 - TT_SUM_2047), rel=1e-6)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("trim_points_truncated.txt", "missing codes 512, 1024, 2048, 4095"),
+    ("trim_points_truncated.txt", "missing codes 512, 1024, 2048, 4095, 1023, 2047, 3071, 3072"),
     ("trim_points_garbled.txt", "not a number"),
     ("trim_points_nan.txt", "offset is nan"),
     ("trim_points_duplicate.txt", "appears twice"),
@@ -168,10 +211,19 @@ def test_post_prints_the_figures(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == {"range_mv", "cover_mv", "gap_uv"}
+    assert set(printed) == {"range_mv", "cover_mv", "untrimmed_mv", "gap_uv", "superposition_uv"}
     assert float(printed["range_mv"]) == pytest.approx((TT_V4095 - TT_V0) / 2 * 1e3, abs=1e-4)
     assert float(printed["cover_mv"]) == pytest.approx(TT_V4095 * 1e3, abs=1e-4)
+    assert float(printed["untrimmed_mv"]) == pytest.approx((TT_V0 + TT_V4095) / 2 * 1e3, abs=1e-4)
     assert float(printed["gap_uv"]) == pytest.approx((TT_V1 - TT_V0) * 1e6, abs=1e-3)
+
+
+def test_post_prints_a_known_superposition_error(tmp_path):
+    (tmp_path / "trim_points.txt").write_text((CASES / "trim_points_bowed.txt").read_text())
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["superposition_uv"]) == pytest.approx(500.0, abs=0.01)
 
 
 @pytest.mark.parametrize("case", [None, "trim_points_truncated.txt", "trim_points_garbled.txt"])
