@@ -10,16 +10,11 @@ XOA1 D1 MA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 
 XOA2 D1 MA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IB MIRROR
-* same units, to be interdigitated with the IA mirror
+* same units, interdigitated with the IA mirror about a common centroid
 XDB1 MB MB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDB2 MB MB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 into D2
 XOB1 D2 MB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOB2 D2 MB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* WIRING
-* routes to the op-amp's first-stage drains
-CwD1 D1 VDD 5f
-CwD2 D2 VDD 5f
 
 .ends compmirror
