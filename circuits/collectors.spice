@@ -25,9 +25,4 @@ XOB2 MB LB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40
 XOB3 MB LB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XOB4 MB LB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* WIRING
-* routes to the compensation mirrors
-CwMA MA VSS 5f
-CwMB MB VSS 5f
-
 .ends collectors
