@@ -84,11 +84,6 @@ def netlist():
         unit("MT1", "VSS", "NT"),
         unit("MT2", "VSS", "NT"),
         "",
-        "* WIRING",
-        "* collector buses along the array",
-        "CwLA LA VSS 10f",
-        "CwLB LB VSS 10f",
-        "",
         ".ends ladder",
     ]
     return "\n".join(lines) + "\n"
