@@ -1,6 +1,6 @@
 COSIM := build/cosim
 
-.PHONY: all layout calib test results clean
+.PHONY: all layout calib crossings test results clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := opamp compmirror ladder collectors
@@ -22,8 +22,11 @@ build/sar_cosim.so: rtl/sar_cal.sv rtl/sar_cosim.sv
 # Each script draws its block into the folder that it runs in and writes CELL.gds.
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# Magic would load a cell left by an earlier run and draw over it, so the
+# block's own cells are removed first.
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	test -f $@
@@ -31,6 +34,20 @@ build/layout/%.gds: layout/%.tcl
 # CALIBRATION AT THE TYPICAL CORNER
 calib: build/sar_cosim.so
 	signoff sim signoff/autonul.toml calib --corner tt
+
+# CROSSING RUNS
+# Each block's shortest bench at the crossing corners of crossings/crossings.toml,
+# outside CI. The logs in build/crossings/ are recorded in doc/crossings.rst.
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_passive_low,fast_passive_high
+CROSSING_BENCHES := follower closed loop trim calib
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    > build/crossings/$$bench.log 2>&1 || { cat build/crossings/$$bench.log; exit 1; }; \
+	  grep -E '^(row|Not a sign-off)' build/crossings/$$bench.log; \
+	done
 
 # TESTS
 test: build/sar_cosim.so
