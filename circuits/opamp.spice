@@ -4,7 +4,7 @@
 * reference diode, 5 fingers of 4/1, 10 uA at 2 uA a finger
 XMBD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * 20 kOhm into VBP, a filter with the 3 pF of gates on the mirror line
-XRBF IBIAS VBP VSS sky130_fd_pr__res_high_po w=1 l=60
+XRBF IBIAS VBP VSS sky130_fd_pr__res_high_po_0p69 l=38.7
 * tail, 12 fingers for 24 uA, VSD 0.2 V at ss -40 C 1.62 V
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
@@ -29,8 +29,8 @@ XML3 D2 D1 S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=6
 XML4 D2 D1 S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 7.5 kOhm, 0.1 V at 14 uA (0.14 V hot with res high), gm R near 2.
 * D1 must stay 0.15 V under the pair's common source, which falls to 0.9 V at 125 C.
-XRL1 S1 VSS VSS sky130_fd_pr__res_high_po w=2 l=45
-XRL2 S2 VSS VSS sky130_fd_pr__res_high_po w=2 l=45
+XRL1 S1 VSS VSS sky130_fd_pr__res_high_po_2p85 l=63.42
+XRL2 S2 VSS VSS sky130_fd_pr__res_high_po_2p85 l=63.42
 
 * SECOND STAGE
 * 115 uA at OUT = 0.70 V, wide so that D2 sits within 50 mV of D1 and gm2 reaches 2 mS
@@ -42,13 +42,6 @@ XMP2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=300 L=1 nf=75 ad=44.08 as=44.08 p
 * 2.4 pF, GBW 11 MHz at tt, gain-32 bandwidth above 200 kHz at ss 125 C with cap high
 XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 * nulling resistor 4.4 kOhm against 1/gm2 of 0.5 kOhm, zero near p2
-XRZ CZ D2 VSS sky130_fd_pr__res_high_po w=2 l=26
-
-* WIRING
-* estimated route capacitance
-CwD1 D1 VSS 5f
-CwD2 D2 VSS 5f
-CwOUT OUT VSS 10f
-CwINM INM VSS 5f
+XRZ CZ D2 VSS sky130_fd_pr__res_high_po_1p41 l=17.65
 
 .ends opamp

@@ -1,0 +1,414 @@
+snap internal
+
+# HELPERS
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# Rectangle between two corners, in either order
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Via centred on x y, at least one cut, with pads on both metals
+proc via {type x y {width 0} {height 0}} {
+    lassign [dict get {
+        via1 {metal1 metal2 0.26 0.03 0.03}
+        via2 {metal2 metal3 0.28 0.045 0.025}
+        via3 {metal3 metal4 0.32 0.03 0.03}
+    } $type] lower upper size lowpad uppad
+    set width [expr {max($width, $size)}]
+    set height [expr {max($height, $size)}]
+    set x1 [expr {$x - $width / 2.0}]
+    set x2 [expr {$x + $width / 2.0}]
+    set y1 [expr {$y - $height / 2.0}]
+    set y2 [expr {$y + $height / 2.0}]
+    rect $lower [expr {$x1 - $lowpad}] [expr {$y1 - $lowpad}] [expr {$x2 + $lowpad}] [expr {$y2 + $lowpad}]
+    rect $upper [expr {$x1 - $uppad}] [expr {$y1 - $uppad}] [expr {$x2 + $uppad}] [expr {$y2 + $uppad}]
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# Metal1 up to metal3 on one spot
+proc stack {x y {width 0} {height 0}} {
+    via via1 $x $y $width $height
+    via via2 $x $y $width $height
+}
+
+# Via1 from a device strip to the metal2 bus that spans y1 to y2
+proc strap {x y1 y2} {
+    via via1 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
+}
+
+proc device {cell type args} {
+    load $cell
+    box values 0 0 0 0
+    set params [sky130::${type}_defaults]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    sky130::${type}_draw $params
+}
+
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+# Tap ring through the centre lines x1 x2 y1 y2, with metal1 all round
+proc ring {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        set kind {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set kind {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    # The top and bottom contact rows stop short of the corners, where they
+    # would crowd the side rows, and plain metal1 closes the ring.
+    set width [expr {$x2 - $x1}]
+    set short [expr {100.0 * ($width - 1.0) / ($width - 0.17)}]
+    set params [dict merge $sky130::ruleset $kind \
+        [list viagb $short viagt $short viagl 100 viagr 100]]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    sky130::guard_ring $width [expr {$y2 - $y1}] $params
+    foreach y [list $y1 $y2] {
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# Strip centres of a device with n fingers at the given pitch
+proc strips {fingers pitch} {
+    set result {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend result [expr {($k - $fingers / 2.0) * $pitch}]
+    }
+    return $result
+}
+
+# UNIT CELLS
+# Every unit joins its gate contacts with one metal1 strap, tall enough for a via1.
+device opamp_pair sky130_fd_pr__pfet_01v8_lvt w 10 l 2 nf 4 guard 0 topc 0 botc 1
+rect metal1 -4.415 -5.255 4.415 -5.025
+
+device opamp_load sky130_fd_pr__nfet_01v8 w 8 l 2 nf 4 guard 0 topc 1 botc 0
+rect metal1 -4.415 4.005 4.415 4.405
+
+device opamp_rload sky130_fd_pr__res_high_po_2p85 l 63.42 guard 0
+
+device opamp_mbd sky130_fd_pr__pfet_01v8 w 4 l 1 nf 5 guard 0 topc 0 botc 1
+rect metal1 -3.06 -2.455 3.06 -2.025
+
+device opamp_mt sky130_fd_pr__pfet_01v8 w 4 l 1 nf 12 guard 0 topc 1 botc 0
+rect metal1 -7.41 2.025 7.41 2.425
+
+device opamp_p2 sky130_fd_pr__pfet_01v8 w 4 l 1 nf 25 guard 0 topc 1 botc 0
+rect metal1 -15.96 2.025 15.96 2.425
+
+device opamp_n2 sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 8 guard 0 topc 1 botc 0
+rect metal1 -2.995 5.005 2.995 5.405
+
+device opamp_rbf sky130_fd_pr__res_high_po_0p69 l 38.7 guard 0
+device opamp_rz sky130_fd_pr__res_high_po_1p41 l 17.65 guard 0
+device opamp_cc sky130_fd_pr__cap_mim_m3_1 w 34.5 l 34.5
+
+load opamp
+snap internal
+
+# FLOORPLAN
+# Six columns share the pair and the load rows: a dummy, A B B A, a dummy.
+set pitch 11.0
+set middle [expr {2.5 * $pitch}]
+for {set i 0} {$i < 6} {incr i} {
+    set column($i) [expr {$i * $pitch}]
+}
+set yload 15.2
+set ychannel [expr {$yload + 20.5}]
+set yrow1 [expr {$ychannel + 6.255}]
+set yrow2 [expr {$ychannel - 6.255}]
+set unitstrips [strips 4 2.29]
+
+# INPUT PAIR
+# Row 1 is A B B A, row 2 mirrored is B A A B. Each row carries TAIL next to
+# the gates and both drains above it, D1 outer in row 1 and inner in row 2.
+set xd1 [expr {$column(0) - 5.35}]
+set xd2 [expr {$column(5) + 5.35}]
+set pairleft [expr {$column(0) - 5.925}]
+set pairright [expr {$column(5) + 5.925}]
+set pairbottom [expr {$yrow2 - 6.38}]
+set pairtop [expr {$yrow1 + 6.38}]
+set bus(INP) [expr {$ychannel + 0.55}]
+set bus(INM) [expr {$ychannel - 0.55}]
+
+foreach {y orient units inner outer} [list \
+        $yrow1 0 {dummy A B B A dummy} D2 D1 \
+        $yrow2 v {dummy B A A B dummy} D1 D2] {
+    set sign [expr {$orient eq "v" ? -1 : 1}]
+    set bus(TAIL) [list [expr {$y - $sign * 4.4}] [expr {$y - $sign * 2.8}]]
+    set bus($inner) [list [expr {$y - $sign * 0.9}] [expr {$y + $sign * 0.3}]]
+    set bus($outer) [list [expr {$y + $sign * 2.6}] [expr {$y + $sign * 3.8}]]
+    lassign $bus(TAIL) ya yb
+    rect metal2 [expr {$pairleft - 0.3}] $ya [expr {$pairright + 0.3}] $yb
+    strap $pairleft [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
+    strap $pairright [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
+    lassign $bus(D1) ya yb
+    rect metal2 [expr {$xd1 - 0.3}] $ya [expr {$column(5) + 4.7}] $yb
+    via via2 $xd1 [expr {($ya + $yb) / 2.0}]
+    lassign $bus(D2) ya yb
+    rect metal2 [expr {$column(0) - 4.7}] $ya [expr {$xd2 + 0.3}] $yb
+    via via2 $xd2 [expr {($ya + $yb) / 2.0}]
+
+    for {set i 0} {$i < 6} {incr i} {
+        set x $column($i)
+        set unit [lindex $units $i]
+        place opamp_pair $x $y $orient
+        foreach offset $unitstrips k {0 1 2 3 4} {
+            set net [expr {$unit eq "dummy" || $k % 2 == 0 ? "TAIL" : ($unit eq "A" ? "D2" : "D1")}]
+            lassign $bus($net) ya yb
+            strap [expr {$x + $offset}] [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
+        }
+        if {$unit eq "dummy"} {
+            rect metal1 [expr {$x - 4.695}] [expr {$y - $sign * 5.255}] [expr {$x + 4.695}] [expr {$y - $sign * 4.72}]
+            continue
+        }
+        # Row 1 drops its gate stubs left of centre and row 2 right of centre,
+        # so that the longer stubs never meet.
+        set xstub [expr {$x - $sign * 2.5}]
+        set ytarget $bus([expr {$unit eq "A" ? "INP" : "INM"}])
+        rect metal1 [expr {$xstub - 0.16}] [expr {$y - $sign * 5.1}] [expr {$xstub + 0.16}] [expr {$ytarget - $sign * 0.16}]
+        via via1 $xstub $ytarget
+    }
+}
+
+foreach net {INP INM} {
+    rect metal2 [expr {$column(1) - 3.0}] [expr {$bus($net) - 0.3}] [expr {$column(4) + 3.0}] [expr {$bus($net) + 0.3}]
+    pin $net metal2 [expr {$column(1) - 3.0}] [expr {$bus($net) - 0.3}] [expr {$column(1) - 2.0}] [expr {$bus($net) + 0.3}]
+}
+
+ring n $pairleft $pairbottom $pairright $pairtop
+rect nwell [expr {$pairleft - 0.5}] [expr {$pairbottom - 0.5}] [expr {$pairright + 0.5}] [expr {$pairtop + 0.5}]
+
+# LOAD ROW
+# Dummy, XML1, XML3, XML4, XML2, dummy: the D1 side (A) and the D2 side (B)
+# share a centroid. Every gate lands on the D1 bus over the gate straps.
+set loadleft [expr {$middle - 35.2}]
+set loadright [expr {$middle + 35.2}]
+set loadbottom [expr {$yload - 13.6}]
+set loadtop [expr {$yload + 5.4}]
+set xs1 [expr {$middle - 33.2}]
+set xs2 [expr {$middle - 32.2}]
+foreach {net low high} {D1 2.95 4.45 D2 0.85 2.15 S1 -1.45 -0.15 S2 -3.75 -2.45} {
+    set load($net) [list [expr {$yload + $low}] [expr {$yload + $high}]]
+    set load($net,y) [expr {$yload + ($low + $high) / 2.0}]
+}
+rect metal2 [expr {$xd1 - 0.3}] {*}[lindex $load(D1) 0] [expr {$column(4) + 4.7}] [lindex $load(D1) 1]
+rect metal2 [expr {$xs1 - 0.3}] [lindex $load(S1) 0] [expr {$column(4) + 4.7}] [lindex $load(S1) 1]
+rect metal2 [expr {$xs2 - 0.3}] [lindex $load(S2) 0] [expr {$column(4) + 4.7}] [lindex $load(S2) 1]
+
+set units {dummy A B B A dummy}
+for {set i 0} {$i < 6} {incr i} {
+    set x $column($i)
+    set unit [lindex $units $i]
+    place opamp_load $x $yload
+    if {$unit eq "dummy"} {
+        rect metal1 [expr {$x - 4.695}] [expr {$yload + 3.745}] [expr {$x + 4.695}] [expr {$yload + 4.405}]
+        continue
+    }
+    foreach offset $unitstrips k {0 1 2 3 4} {
+        if {$k % 2 == 0} {
+            set net [expr {$unit eq "A" ? "S1" : "S2"}]
+        } else {
+            set net [expr {$unit eq "A" ? "D1" : "D2"}]
+        }
+        lassign $load($net) ya yb
+        if {$net eq "D1"} {
+            set yb [expr {$yload + 3.745}]
+        }
+        strap [expr {$x + $offset}] $ya $yb
+    }
+    foreach offset {-3.435 -1.145 1.145 3.435} {
+        via via1 [expr {$x + $offset}] [expr {$yload + 4.205}]
+    }
+}
+
+# Dummies to the ring
+rect metal1 $loadleft [expr {$yload - 1.0}] [expr {$column(0) - 4.465}] $yload
+rect metal1 [expr {$column(5) + 4.465}] [expr {$yload - 1.0}] $loadright $yload
+
+# DEGENERATION
+# XRL1 over XRL2, one cell in one orientation, S ends on the left.
+set yrl1 [expr {$yload - 6.9}]
+set yrl2 [expr {$yload - 11.1}]
+place opamp_rload $middle $yrl1 90
+place opamp_rload $middle $yrl2 90
+foreach {net x yres} [list S1 $xs1 $yrl1 S2 $xs2 $yrl2] {
+    rect metal3 [expr {$x - 0.2}] $yres [expr {$x + 0.2}] $load($net,y)
+    via via2 $x $load($net,y)
+    stack $x $yres 0.26 1.0
+    rect metal1 [expr {$middle + 33.6}] [expr {$yres - 0.8}] $loadright [expr {$yres + 0.8}]
+}
+
+ring p $loadleft $loadbottom $loadright $loadtop
+
+# DRAINS BETWEEN ROWS
+rect metal3 [expr {$xd1 - 0.2}] [expr {$yrow1 + 3.2}] [expr {$xd1 + 0.2}] $load(D1,y)
+via via2 $xd1 $load(D1,y)
+rect metal3 [expr {$xd2 - 0.2}] [expr {$yrow1 - 0.3}] [expr {$xd2 + 0.2}] $load(D2,y)
+via via2 $xd2 $load(D2,y)
+pin D1 metal2 [expr {$xd1 - 0.3}] [lindex $load(D1) 0] [expr {$xd1 + 0.7}] [lindex $load(D1) 1]
+
+# SECOND STAGE
+# XMN2 sits level with the load row, so D2 runs straight from the load row
+# over its gate strap to Rz.
+set xn2 68.8
+set yn2 [expr {$yload - 3.7}]
+set n2left [expr {$xn2 - 4.3}]
+set n2right [expr {$xn2 + 4.3}]
+set n2top [expr {$yn2 + 6.2}]
+set out(n2) [list [expr {$yn2 + 0.5}] [expr {$yn2 + 3.5}]]
+set vss(n2) [list [expr {$yn2 - 4.7}] [expr {$yn2 - 1.5}]]
+place opamp_n2 $xn2 $yn2
+rect metal2 [expr {$xn2 - 3.4}] {*}[lindex $out(n2) 0] [expr {$xn2 + 3.4}] [lindex $out(n2) 1]
+rect metal2 [expr {$n2left - 0.3}] [lindex $vss(n2) 0] [expr {$n2right + 0.3}] [lindex $vss(n2) 1]
+strap $n2left {*}$vss(n2)
+strap $n2right {*}$vss(n2)
+foreach offset [strips 8 0.79] k {0 1 2 3 4 5 6 7 8} {
+    strap [expr {$xn2 + $offset}] {*}[expr {$k % 2 ? $out(n2) : $vss(n2)}]
+    if {$k < 8} {
+        via via1 [expr {$xn2 + $offset + 0.395}] [expr {$yn2 + 5.205}]
+    }
+}
+ring p $n2left $loadbottom $n2right $n2top
+
+# COMPENSATION
+set xrz 85.4
+set xcc 82.68
+set ycc 36.45
+place opamp_rz $xrz $load(D2,y) 90
+place opamp_cc $xcc $ycc
+rect metal2 [expr {$column(1) - 4.7}] {*}[lindex $load(D2) 0] [expr {$xrz - 9.3}] [lindex $load(D2) 1]
+via via1 [expr {$xrz - 9.82}] $load(D2,y) 0.26 0.8
+pin D2 metal2 [expr {$xrz - 10.6}] [lindex $load(D2) 0] [expr {$xrz - 9.3}] [lindex $load(D2) 1]
+stack [expr {$xrz + 9.82}] $load(D2,y) 0.26 0.8
+# CZ reaches the bottom plate with metal3 clear of the MIM.
+rect metal3 [expr {$xrz + 9.52}] [expr {$load(D2,y) - 0.5}] [expr {$xrz + 10.12}] [expr {$ycc - 17.3}]
+
+# BIAS ROW
+# XMBD and XMT share a VDD well. Both carry VDD on the upper bus, XMT drives
+# TAIL from the lower bus, and the diode's gate strap sits under its drain bus.
+set ymt 53.65
+set xbd 14.245
+set biasleft 9.675
+set biasright 36.585
+set biasbottom 50.65
+set biastop 56.875
+set upper [list [expr {$ymt + 0.35}] [expr {$ymt + 1.65}]]
+set lower [list [expr {$ymt - 2.0}] [expr {$ymt - 0.7}]]
+set vbp(mt) [list [expr {$ymt + 1.95}] [expr {$ymt + 2.5}]]
+set ibias [list [expr {$ymt - 2.7}] [expr {$ymt - 0.7}]]
+set xvbp 63.0
+place opamp_mbd $xbd $ymt
+place opamp_mt $middle $ymt
+rect metal2 [expr {$biasleft - 0.3}] {*}[lindex $upper 0] [expr {$biasright + 0.3}] [lindex $upper 1]
+strap $biasleft {*}$upper
+strap $biasright {*}$upper
+rect metal2 [expr {$xbd - 3.5}] {*}[lindex $ibias 0] [expr {$xbd + 3.5}] [lindex $ibias 1]
+rect metal2 [expr {$middle - 8.0}] {*}[lindex $lower 0] [expr {$middle + 8.0}] [lindex $lower 1]
+rect metal2 [expr {$middle - 7.6}] {*}[lindex $vbp(mt) 0] [expr {$xvbp + 0.3}] [lindex $vbp(mt) 1]
+pin IBIAS metal2 [expr {$xbd - 3.5}] [lindex $ibias 0] [expr {$xbd - 2.5}] [lindex $ibias 1]
+pin VBP metal2 [expr {$xvbp - 1.0}] [lindex $vbp(mt) 0] [expr {$xvbp + 0.3}] [lindex $vbp(mt) 1]
+foreach offset [strips 5 1.29] k {0 1 2 3 4 5} {
+    strap [expr {$xbd + $offset}] {*}[expr {$k % 2 ? [list [expr {$ymt - 1.8}] [lindex $lower 1]] : $upper}]
+    if {$k < 5} {
+        via via1 [expr {$xbd + $offset + 0.645}] [expr {$ymt - 2.24}]
+    }
+}
+foreach offset [strips 12 1.29] k {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+    strap [expr {$middle + $offset}] {*}[expr {$k % 2 ? $lower : $upper}]
+    if {$k < 12} {
+        via via1 [expr {$middle + $offset + 0.645}] [expr {$ymt + 2.225}]
+    }
+}
+ring n $biasleft $biasbottom $biasright $biastop
+rect nwell [expr {$biasleft - 0.5}] [expr {$biasbottom - 0.5}] [expr {$biasright + 0.5}] [expr {$biastop + 0.5}]
+
+# TAIL drops from XMT to the top of the pair ring on the axis of the array.
+rect metal2 [expr {$middle - 0.5}] $pairtop [expr {$middle + 0.5}] [lindex $lower 1]
+strap $middle [expr {$pairtop - 0.5}] [expr {$pairtop + 0.5}]
+
+# XRBF lies over the bias row, IBIAS end on the left.
+set yrbf [expr {$biastop + 1.5}]
+set xrbf 32.13
+place opamp_rbf $xrbf $yrbf 90
+set xib [expr {$xrbf - 20.35}]
+stack $xib $yrbf 0.26 0.3
+rect metal3 [expr {$xib - 0.2}] $yrbf [expr {$xib + 0.2}] [expr {$ymt - 1.7}]
+via via2 $xib [expr {$ymt - 1.7}]
+set xvb [expr {$xrbf + 20.35}]
+via via1 $xvb $yrbf 0.26 0.3
+rect metal2 [expr {$xvb - 0.3}] $yrbf [expr {$xvb + 0.3}] [lindex $vbp(mt) 0]
+
+# OUTPUT DEVICE
+# XMP2 is three rows of 25 fingers in one VDD well over the MIM. Each row has
+# VDD above OUT and its gate strap on top.
+set xp2 $xcc
+set p2left [expr {$xp2 - 17.27}]
+set p2right [expr {$xp2 + 17.27}]
+set p2bottom 55.0
+set p2top 73.325
+set yp2rows {58.1 64.1 70.1}
+foreach y $yp2rows {
+    place opamp_p2 $xp2 $y
+    set up [list [expr {$y + 0.35}] [expr {$y + 1.65}]]
+    set down [list [expr {$y - 2.0}] [expr {$y - 0.7}]]
+    rect metal2 [expr {$p2left - 0.3}] {*}[lindex $up 0] [expr {$p2right + 0.3}] [lindex $up 1]
+    strap $p2left {*}$up
+    strap $p2right {*}$up
+    rect metal2 [expr {$xp2 - 16.3}] {*}[lindex $down 0] [expr {$xp2 + 16.3}] [lindex $down 1]
+    rect metal2 [expr {$xvbp - 0.3}] [expr {$y + 1.95}] [expr {$xp2 + 15.9}] [expr {$y + 2.5}]
+    via via2 $xvbp [expr {$y + 2.225}]
+    foreach offset [strips 25 1.29] k [lsearch -all [lrepeat 26 x] x] {
+        strap [expr {$xp2 + $offset}] {*}[expr {$k % 2 ? $down : $up}]
+        if {$k < 25} {
+            via via1 [expr {$xp2 + $offset + 0.645}] [expr {$y + 2.225}]
+        }
+    }
+    foreach offset {-11 0 11} {
+        via via2 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
+        via via3 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
+    }
+}
+rect metal3 [expr {$xvbp - 0.2}] [expr {[lindex $vbp(mt) 0] + 0.1}] [expr {$xvbp + 0.2}] [expr {[lindex $yp2rows end] + 2.3}]
+via via2 $xvbp [expr {$ymt + 2.225}]
+ring n $p2left $p2bottom $p2right $p2top
+rect nwell [expr {$p2left - 0.5}] [expr {$p2bottom - 0.5}] [expr {$p2right + 0.5}] [expr {$p2top + 0.5}]
+
+# OUT
+# Metal4 straps run from the XMP2 rows through the MIM top plate down to XMN2.
+foreach offset {-11 0 11} {
+    rect metal4 [expr {$xp2 + $offset - 1.0}] [expr {$ycc + 16.5}] [expr {$xp2 + $offset + 1.0}] [expr {[lindex $yp2rows end] - 1.0}]
+}
+rect metal4 [expr {$xn2 - 1.0}] [expr {$yn2 + 1.4}] [expr {$xn2 + 1.0}] [expr {$ycc - 16.5}]
+via via2 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
+via via3 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
+pin OUT metal4 [expr {$xn2 - 1.0}] [expr {$yn2 + 1.4}] [expr {$xn2 + 1.0}] [expr {$yn2 + 2.6}]
+
+# VDD joins the bias ring to the XMP2 ring over the filter resistor.
+set yvdd 60.0
+rect metal1 [expr {$biasleft - 0.115}] $biastop [expr {$biasleft + 0.6}] [expr {$yvdd + 1.5}]
+rect metal1 [expr {$biasleft - 0.115}] $yvdd [expr {$p2left + 0.115}] [expr {$yvdd + 1.5}]
+pin VDD metal1 [expr {$biasleft - 0.115}] $yvdd [expr {$biasleft + 2.0}] [expr {$yvdd + 1.5}]
+
+# VSS
+rect metal1 [expr {$loadleft - 0.115}] 0 [expr {$n2right + 0.115}] [expr {$loadbottom + 0.115}]
+pin VSS metal1 [expr {$loadleft - 0.115}] 0 [expr {$loadleft + 2.0}] 1.0
+
+gds write opamp
+quit -noprompt
