@@ -4,6 +4,7 @@
 * reference diode, 5 fingers of 4/1, 10 uA at 2 uA a finger
 XMBD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * 20 kOhm into VBP, a filter with the 3 pF of gates on the mirror line
+* Each resistor takes the model of its drawn width, as the extracted netlist does.
 XRBF IBIAS VBP VSS sky130_fd_pr__res_high_po_0p69 l=38.7
 * tail, 12 fingers for 24 uA, VSD 0.2 V at ss -40 C 1.62 V
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
@@ -11,7 +12,7 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=5
 * INPUT PAIR
 * lvt, well on the common source, four 40/2 a side for gm1 0.18 mS at 12 uA.
 * gm/Id of this device saturates near 16, so the tail carries 24 uA rather than 20.
-* placed A B B A A B B A (A drives D2, B drives D1)
+* placed A B B A over B A A B with a dummy at each row end (A drives D2, B drives D1)
 XMA1 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA3 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -1,3 +1,4 @@
+# Coordinates sit on the 5 nm grid, finer than a lambda.
 snap internal
 
 # HELPERS
@@ -36,9 +37,31 @@ proc stack {x y {width 0} {height 0}} {
     via via2 $x $y $width $height
 }
 
-# Via1 from a device strip to the metal2 bus that spans y1 to y2
-proc strap {x y1 y2} {
-    via via1 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
+# Horizontal bar across the span {y1 y2}
+proc band {layer x1 x2 span} {
+    rect $layer $x1 [lindex $span 0] $x2 [lindex $span 1]
+}
+
+proc centre {span} {
+    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+}
+
+# Via1 from a device strip to the metal2 bus across the span {y1 y2}
+proc strap {x span} {
+    lassign $span y1 y2
+    via via1 $x [centre $span] 0.26 [expr {abs($y2 - $y1) - 0.2}]
+}
+
+# Even strips of a finger device to one bus, odd strips to the other, and a
+# via1 on the gate strap between every two strips
+proc fingers {x count pitch even odd ygate} {
+    for {set k 0} {$k <= $count} {incr k} {
+        set xstrip [expr {$x + ($k - $count / 2.0) * $pitch}]
+        strap $xstrip [expr {$k % 2 ? $odd : $even}]
+        if {$k < $count} {
+            via via1 [expr {$xstrip + $pitch / 2.0}] $ygate
+        }
+    }
 }
 
 proc device {cell type args} {
@@ -78,19 +101,10 @@ proc ring {type x1 y1 x2 y2} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+proc pin {name layer x1 x2 span} {
+    band $layer $x1 $x2 $span
     label $name c $layer
     port make
-}
-
-# Strip centres of a device with n fingers at the given pitch
-proc strips {fingers pitch} {
-    set result {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend result [expr {($k - $fingers / 2.0) * $pitch}]
-    }
-    return $result
 }
 
 # UNIT CELLS
@@ -120,7 +134,6 @@ device opamp_rz sky130_fd_pr__res_high_po_1p41 l 17.65 guard 0
 device opamp_cc sky130_fd_pr__cap_mim_m3_1 w 34.5 l 34.5
 
 load opamp
-snap internal
 
 # FLOORPLAN
 # Six columns share the pair and the load rows: a dummy, A B B A, a dummy.
@@ -133,7 +146,7 @@ set yload 15.2
 set ychannel [expr {$yload + 20.5}]
 set yrow1 [expr {$ychannel + 6.255}]
 set yrow2 [expr {$ychannel - 6.255}]
-set unitstrips [strips 4 2.29]
+set unitstrips {-4.58 -2.29 0 2.29 4.58}
 
 # INPUT PAIR
 # Row 1 is A B B A, row 2 mirrored is B A A B. Each row carries TAIL next to
@@ -154,16 +167,13 @@ foreach {y orient units inner outer} [list \
     set bus(TAIL) [list [expr {$y - $sign * 4.4}] [expr {$y - $sign * 2.8}]]
     set bus($inner) [list [expr {$y - $sign * 0.9}] [expr {$y + $sign * 0.3}]]
     set bus($outer) [list [expr {$y + $sign * 2.6}] [expr {$y + $sign * 3.8}]]
-    lassign $bus(TAIL) ya yb
-    rect metal2 [expr {$pairleft - 0.3}] $ya [expr {$pairright + 0.3}] $yb
-    strap $pairleft [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
-    strap $pairright [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
-    lassign $bus(D1) ya yb
-    rect metal2 [expr {$xd1 - 0.3}] $ya [expr {$column(5) + 4.7}] $yb
-    via via2 $xd1 [expr {($ya + $yb) / 2.0}]
-    lassign $bus(D2) ya yb
-    rect metal2 [expr {$column(0) - 4.7}] $ya [expr {$xd2 + 0.3}] $yb
-    via via2 $xd2 [expr {($ya + $yb) / 2.0}]
+    band metal2 [expr {$pairleft - 0.3}] [expr {$pairright + 0.3}] $bus(TAIL)
+    strap $pairleft $bus(TAIL)
+    strap $pairright $bus(TAIL)
+    band metal2 [expr {$xd1 - 0.3}] [expr {$column(5) + 4.7}] $bus(D1)
+    via via2 $xd1 [centre $bus(D1)]
+    band metal2 [expr {$column(0) - 4.7}] [expr {$xd2 + 0.3}] $bus(D2)
+    via via2 $xd2 [centre $bus(D2)]
 
     for {set i 0} {$i < 6} {incr i} {
         set x $column($i)
@@ -171,8 +181,7 @@ foreach {y orient units inner outer} [list \
         place opamp_pair $x $y $orient
         foreach offset $unitstrips k {0 1 2 3 4} {
             set net [expr {$unit eq "dummy" || $k % 2 == 0 ? "TAIL" : ($unit eq "A" ? "D2" : "D1")}]
-            lassign $bus($net) ya yb
-            strap [expr {$x + $offset}] [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]
+            strap [expr {$x + $offset}] $bus($net)
         }
         if {$unit eq "dummy"} {
             rect metal1 [expr {$x - 4.695}] [expr {$y - $sign * 5.255}] [expr {$x + 4.695}] [expr {$y - $sign * 4.72}]
@@ -189,7 +198,7 @@ foreach {y orient units inner outer} [list \
 
 foreach net {INP INM} {
     rect metal2 [expr {$column(1) - 3.0}] [expr {$bus($net) - 0.3}] [expr {$column(4) + 3.0}] [expr {$bus($net) + 0.3}]
-    pin $net metal2 [expr {$column(1) - 3.0}] [expr {$bus($net) - 0.3}] [expr {$column(1) - 2.0}] [expr {$bus($net) + 0.3}]
+    pin $net metal2 [expr {$column(1) - 3.0}] [expr {$column(1) - 2.0}] [list [expr {$bus($net) - 0.3}] [expr {$bus($net) + 0.3}]]
 }
 
 ring n $pairleft $pairbottom $pairright $pairtop
@@ -208,9 +217,9 @@ foreach {net low high} {D1 2.95 4.45 D2 0.85 2.15 S1 -1.45 -0.15 S2 -3.75 -2.45}
     set load($net) [list [expr {$yload + $low}] [expr {$yload + $high}]]
     set load($net,y) [expr {$yload + ($low + $high) / 2.0}]
 }
-rect metal2 [expr {$xd1 - 0.3}] {*}[lindex $load(D1) 0] [expr {$column(4) + 4.7}] [lindex $load(D1) 1]
-rect metal2 [expr {$xs1 - 0.3}] [lindex $load(S1) 0] [expr {$column(4) + 4.7}] [lindex $load(S1) 1]
-rect metal2 [expr {$xs2 - 0.3}] [lindex $load(S2) 0] [expr {$column(4) + 4.7}] [lindex $load(S2) 1]
+band metal2 [expr {$xd1 - 0.3}] [expr {$column(4) + 4.7}] $load(D1)
+band metal2 [expr {$xs1 - 0.3}] [expr {$column(4) + 4.7}] $load(S1)
+band metal2 [expr {$xs2 - 0.3}] [expr {$column(4) + 4.7}] $load(S2)
 
 set units {dummy A B B A dummy}
 for {set i 0} {$i < 6} {incr i} {
@@ -227,11 +236,12 @@ for {set i 0} {$i < 6} {incr i} {
         } else {
             set net [expr {$unit eq "A" ? "D1" : "D2"}]
         }
-        lassign $load($net) ya yb
+        # The D1 vias stop short of the strip ends under the gate strap.
+        set span $load($net)
         if {$net eq "D1"} {
-            set yb [expr {$yload + 3.745}]
+            set span [list [lindex $span 0] [expr {$yload + 3.745}]]
         }
-        strap [expr {$x + $offset}] $ya $yb
+        strap [expr {$x + $offset}] $span
     }
     foreach offset {-3.435 -1.145 1.145 3.435} {
         via via1 [expr {$x + $offset}] [expr {$yload + 4.205}]
@@ -262,7 +272,7 @@ rect metal3 [expr {$xd1 - 0.2}] [expr {$yrow1 + 3.2}] [expr {$xd1 + 0.2}] $load(
 via via2 $xd1 $load(D1,y)
 rect metal3 [expr {$xd2 - 0.2}] [expr {$yrow1 - 0.3}] [expr {$xd2 + 0.2}] $load(D2,y)
 via via2 $xd2 $load(D2,y)
-pin D1 metal2 [expr {$xd1 - 0.3}] [lindex $load(D1) 0] [expr {$xd1 + 0.7}] [lindex $load(D1) 1]
+pin D1 metal2 [expr {$xd1 - 0.3}] [expr {$xd1 + 0.7}] $load(D1)
 
 # SECOND STAGE
 # XMN2 sits level with the load row, so D2 runs straight from the load row
@@ -275,16 +285,11 @@ set n2top [expr {$yn2 + 6.2}]
 set out(n2) [list [expr {$yn2 + 0.5}] [expr {$yn2 + 3.5}]]
 set vss(n2) [list [expr {$yn2 - 4.7}] [expr {$yn2 - 1.5}]]
 place opamp_n2 $xn2 $yn2
-rect metal2 [expr {$xn2 - 3.4}] {*}[lindex $out(n2) 0] [expr {$xn2 + 3.4}] [lindex $out(n2) 1]
-rect metal2 [expr {$n2left - 0.3}] [lindex $vss(n2) 0] [expr {$n2right + 0.3}] [lindex $vss(n2) 1]
-strap $n2left {*}$vss(n2)
-strap $n2right {*}$vss(n2)
-foreach offset [strips 8 0.79] k {0 1 2 3 4 5 6 7 8} {
-    strap [expr {$xn2 + $offset}] {*}[expr {$k % 2 ? $out(n2) : $vss(n2)}]
-    if {$k < 8} {
-        via via1 [expr {$xn2 + $offset + 0.395}] [expr {$yn2 + 5.205}]
-    }
-}
+band metal2 [expr {$xn2 - 3.4}] [expr {$xn2 + 3.4}] $out(n2)
+band metal2 [expr {$n2left - 0.3}] [expr {$n2right + 0.3}] $vss(n2)
+strap $n2left $vss(n2)
+strap $n2right $vss(n2)
+fingers $xn2 8 0.79 $vss(n2) $out(n2) [expr {$yn2 + 5.205}]
 ring p $n2left $loadbottom $n2right $n2top
 
 # COMPENSATION
@@ -293,9 +298,9 @@ set xcc 82.68
 set ycc 36.45
 place opamp_rz $xrz $load(D2,y) 90
 place opamp_cc $xcc $ycc
-rect metal2 [expr {$column(1) - 4.7}] {*}[lindex $load(D2) 0] [expr {$xrz - 9.3}] [lindex $load(D2) 1]
+band metal2 [expr {$column(1) - 4.7}] [expr {$xrz - 9.3}] $load(D2)
 via via1 [expr {$xrz - 9.82}] $load(D2,y) 0.26 0.8
-pin D2 metal2 [expr {$xrz - 10.6}] [lindex $load(D2) 0] [expr {$xrz - 9.3}] [lindex $load(D2) 1]
+pin D2 metal2 [expr {$xrz - 10.6}] [expr {$xrz - 9.3}] $load(D2)
 stack [expr {$xrz + 9.82}] $load(D2,y) 0.26 0.8
 # CZ reaches the bottom plate with metal3 clear of the MIM.
 rect metal3 [expr {$xrz + 9.52}] [expr {$load(D2,y) - 0.5}] [expr {$xrz + 10.12}] [expr {$ycc - 17.3}]
@@ -316,32 +321,22 @@ set ibias [list [expr {$ymt - 2.7}] [expr {$ymt - 0.7}]]
 set xvbp 63.0
 place opamp_mbd $xbd $ymt
 place opamp_mt $middle $ymt
-rect metal2 [expr {$biasleft - 0.3}] {*}[lindex $upper 0] [expr {$biasright + 0.3}] [lindex $upper 1]
-strap $biasleft {*}$upper
-strap $biasright {*}$upper
-rect metal2 [expr {$xbd - 3.5}] {*}[lindex $ibias 0] [expr {$xbd + 3.5}] [lindex $ibias 1]
-rect metal2 [expr {$middle - 8.0}] {*}[lindex $lower 0] [expr {$middle + 8.0}] [lindex $lower 1]
-rect metal2 [expr {$middle - 7.6}] {*}[lindex $vbp(mt) 0] [expr {$xvbp + 0.3}] [lindex $vbp(mt) 1]
-pin IBIAS metal2 [expr {$xbd - 3.5}] [lindex $ibias 0] [expr {$xbd - 2.5}] [lindex $ibias 1]
-pin VBP metal2 [expr {$xvbp - 1.0}] [lindex $vbp(mt) 0] [expr {$xvbp + 0.3}] [lindex $vbp(mt) 1]
-foreach offset [strips 5 1.29] k {0 1 2 3 4 5} {
-    strap [expr {$xbd + $offset}] {*}[expr {$k % 2 ? [list [expr {$ymt - 1.8}] [lindex $lower 1]] : $upper}]
-    if {$k < 5} {
-        via via1 [expr {$xbd + $offset + 0.645}] [expr {$ymt - 2.24}]
-    }
-}
-foreach offset [strips 12 1.29] k {0 1 2 3 4 5 6 7 8 9 10 11 12} {
-    strap [expr {$middle + $offset}] {*}[expr {$k % 2 ? $lower : $upper}]
-    if {$k < 12} {
-        via via1 [expr {$middle + $offset + 0.645}] [expr {$ymt + 2.225}]
-    }
-}
+band metal2 [expr {$biasleft - 0.3}] [expr {$biasright + 0.3}] $upper
+strap $biasleft $upper
+strap $biasright $upper
+band metal2 [expr {$xbd - 3.5}] [expr {$xbd + 3.5}] $ibias
+band metal2 [expr {$middle - 8.0}] [expr {$middle + 8.0}] $lower
+band metal2 [expr {$middle - 7.6}] [expr {$xvbp + 0.3}] $vbp(mt)
+pin IBIAS metal2 [expr {$xbd - 3.5}] [expr {$xbd - 2.5}] $ibias
+pin VBP metal2 [expr {$xvbp - 1.0}] [expr {$xvbp + 0.3}] $vbp(mt)
+fingers $xbd 5 1.29 $upper [list [expr {$ymt - 1.8}] [lindex $lower 1]] [expr {$ymt - 2.24}]
+fingers $middle 12 1.29 $upper $lower [expr {$ymt + 2.225}]
 ring n $biasleft $biasbottom $biasright $biastop
 rect nwell [expr {$biasleft - 0.5}] [expr {$biasbottom - 0.5}] [expr {$biasright + 0.5}] [expr {$biastop + 0.5}]
 
 # TAIL drops from XMT to the top of the pair ring on the axis of the array.
 rect metal2 [expr {$middle - 0.5}] $pairtop [expr {$middle + 0.5}] [lindex $lower 1]
-strap $middle [expr {$pairtop - 0.5}] [expr {$pairtop + 0.5}]
+strap $middle [list [expr {$pairtop - 0.5}] [expr {$pairtop + 0.5}]]
 
 # XRBF lies over the bias row, IBIAS end on the left.
 set yrbf [expr {$biastop + 1.5}]
@@ -368,18 +363,13 @@ foreach y $yp2rows {
     place opamp_p2 $xp2 $y
     set up [list [expr {$y + 0.35}] [expr {$y + 1.65}]]
     set down [list [expr {$y - 2.0}] [expr {$y - 0.7}]]
-    rect metal2 [expr {$p2left - 0.3}] {*}[lindex $up 0] [expr {$p2right + 0.3}] [lindex $up 1]
-    strap $p2left {*}$up
-    strap $p2right {*}$up
-    rect metal2 [expr {$xp2 - 16.3}] {*}[lindex $down 0] [expr {$xp2 + 16.3}] [lindex $down 1]
+    band metal2 [expr {$p2left - 0.3}] [expr {$p2right + 0.3}] $up
+    strap $p2left $up
+    strap $p2right $up
+    band metal2 [expr {$xp2 - 16.3}] [expr {$xp2 + 16.3}] $down
     rect metal2 [expr {$xvbp - 0.3}] [expr {$y + 1.95}] [expr {$xp2 + 15.9}] [expr {$y + 2.5}]
     via via2 $xvbp [expr {$y + 2.225}]
-    foreach offset [strips 25 1.29] k [lsearch -all [lrepeat 26 x] x] {
-        strap [expr {$xp2 + $offset}] {*}[expr {$k % 2 ? $down : $up}]
-        if {$k < 25} {
-            via via1 [expr {$xp2 + $offset + 0.645}] [expr {$y + 2.225}]
-        }
-    }
+    fingers $xp2 25 1.29 $up $down [expr {$y + 2.225}]
     foreach offset {-11 0 11} {
         via via2 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
         via via3 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
@@ -398,17 +388,17 @@ foreach offset {-11 0 11} {
 rect metal4 [expr {$xn2 - 1.0}] [expr {$yn2 + 1.4}] [expr {$xn2 + 1.0}] [expr {$ycc - 16.5}]
 via via2 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
 via via3 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
-pin OUT metal4 [expr {$xn2 - 1.0}] [expr {$yn2 + 1.4}] [expr {$xn2 + 1.0}] [expr {$yn2 + 2.6}]
+pin OUT metal4 [expr {$xn2 - 1.0}] [expr {$xn2 + 1.0}] [list [expr {$yn2 + 1.4}] [expr {$yn2 + 2.6}]]
 
 # VDD joins the bias ring to the XMP2 ring over the filter resistor.
 set yvdd 60.0
 rect metal1 [expr {$biasleft - 0.115}] $biastop [expr {$biasleft + 0.6}] [expr {$yvdd + 1.5}]
 rect metal1 [expr {$biasleft - 0.115}] $yvdd [expr {$p2left + 0.115}] [expr {$yvdd + 1.5}]
-pin VDD metal1 [expr {$biasleft - 0.115}] $yvdd [expr {$biasleft + 2.0}] [expr {$yvdd + 1.5}]
+pin VDD metal1 [expr {$biasleft - 0.115}] [expr {$biasleft + 2.0}] [list $yvdd [expr {$yvdd + 1.5}]]
 
 # VSS
 rect metal1 [expr {$loadleft - 0.115}] 0 [expr {$n2right + 0.115}] [expr {$loadbottom + 0.115}]
-pin VSS metal1 [expr {$loadleft - 0.115}] 0 [expr {$loadleft + 2.0}] 1.0
+pin VSS metal1 [expr {$loadleft - 0.115}] [expr {$loadleft + 2.0}] {0 1.0}
 
 gds write opamp
 quit -noprompt
