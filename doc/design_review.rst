@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed, and a second reading
-of the plan added one case (R1 below). Each line gives the failing case, its
+of the plan added one case (R1 below). A later review of the layout, model,
+logic and fault plan added DR9 to DR12. Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
-the schematic benches named in the last column.
+the benches named in the last column, run with the opamp, compmirror, ladder
+and collectors extracted from their layouts and the other blocks from their
+schematics, unless the line says otherwise.
 
 .. list-table::
    :header-rows: 1

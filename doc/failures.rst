@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what changed. Every figure is from the
-schematic. Figures that name a bench come from ``signoff sim`` runs of that
+Each note gives what failed, why, and what changed. Every simulated figure is
+from the schematic. Figures that name a bench come from ``signoff sim`` runs of that
 bench. The others come from scratch decks of the single block, run outside CI
 and not kept in the project.
 
@@ -128,3 +128,40 @@ Results lost between operating points
   In the drift bench every ``op`` makes a new plot, so vectors kept with
   ``let`` vanished before the drift was computed. The bench carries the code
   and the offsets in control variables.
+
+Layout
+------
+
+Cells left by an earlier run
+  LVS of the ladder showed VDD shorted to the substrate and thousands of
+  licon errors. Magic had loaded the ``ladder.mag`` left in build/layout by
+  the previous run, and the new array was drawn over the old one at another
+  pitch. The layout rule of the Makefile now deletes the block's own cells
+  before its script runs.
+
+P+ implant gap in the ladder
+  At a 3.6 um column pitch the p+ implant around the input source lay
+  0.375 um from its neighbours' implant, against 0.38 um in the KLayout
+  deck (psdm.1). Magic merges implant gaps only below about 0.37 um, so the
+  gap stayed. The pitch is 3.62 um, which leaves 0.395 um.
+
+Latch-up tap distance in the ladder
+  Magic's rules found p-diffusion in the middle of the array more than
+  15 um from an n-tap (LU.3, 80 places), because the only taps were in the
+  ring. Every ladder unit now carries a tap strip above its gate contact,
+  and the strips join into rows. The row pitch went from 11.0 to 11.4 um.
+
+N+ implant gap at the ladder's ring
+  The top row of unit taps lay 0.375 um from the ring's n+ implant
+  (nsdm.1). The top side of the ring moved up by 0.1 um.
+
+Guard ring corners in the op-amp
+  The kit's guard ring with metal1 contact rows on all four sides broke the
+  mcon spacing and the metal1 width where the rows meet at the corners. The
+  top and bottom contact rows stop about 0.5 um short of the corners, and
+  plain metal1 closes the ring.
+
+Bias diode vias in the op-amp
+  The drain vias of the bias diode ran past the ends of the device strips
+  into the gate strap and broke the metal1 spacing. Each via now stays
+  inside its strip.
