@@ -124,6 +124,17 @@ Comparator output as the timing probe
   calib bench measures to the latch decision instead, where one of the two
   latch nodes rises at every evaluation.
 
+Noise contributors by device name
+  With the op-amp extracted, the noise bench's sums over named devices
+  (``onoise.m.xamp.xma1...``) met vectors that no longer existed, because
+  the extracted netlist numbers its devices, and ngspice voided the run. The
+  deck now writes every device's density to a file, and
+  ``autonul.noiseparts`` groups the devices by their terminals in the run's
+  netlist. It fails when the groups do not add up to the total within 1%.
+  At tt the schematic and the extracted core give 41.06 and 41.07 nV/rtHz
+  (``signoff sim signoff/autonul.toml noise --corner tt``, with and without
+  ``--schematic``).
+
 Results lost between operating points
   In the drift bench every ``op`` makes a new plot, so vectors kept with
   ``let`` vanished before the drift was computed. The bench carries the code
