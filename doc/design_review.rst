@@ -24,8 +24,9 @@ schematics, unless the line says otherwise.
        sits below threshold there.
      - high
      - Both input pairs are pfet_01v8_lvt.
-     - follower prints tail_vsd_v at every corner and temperature (0.206 V
-       at ss_cold, -40 C).
+     - follower prints tail_vsd_v at every corner and temperature (0.205 V
+       at ss_cold, -40 C), and the crossing runs of doc/crossings.rst (0.205 V
+       at slow_cold and slow_passive_low, -40 C).
    * - DR2
      - Small ladder units and pfet_01v8 mirrors run out of gate drive at ss,
        -40 C and clip the correction near codes 0 and 4095.
@@ -33,7 +34,7 @@ schematics, unless the line says otherwise.
      - Ladder units of 10/2.5 (W/L = 4, 25 um2), compensation mirrors of
        pfet_01v8_lvt 8/4.
      - trim prints the ladder source VSD and the collector output VDS at
-       codes 0 and 4095 (0.244 V and 0.779 V at ss_cold, -40 C), and the
+       codes 0 and 4095 (0.243 V and 0.779 V at ss_cold, -40 C), and the
        trim_range, trim_cover and trim_gap_mismatch rows.
    * - DR3
      - The gain-4 tap resistance with the op-amp input capacitance puts the
@@ -51,7 +52,7 @@ schematics, unless the line says otherwise.
      - medium
      - The comparator evaluates on the rising edge of its CLK port, and an SR
        latch holds Q.
-     - calib prints strobe_q_ns, from STROBE rising to the latch decision, and strobe_margin_us to the sampling edge (9 ns and 24.98 us at tt), and offset_cal. A scratch run of the comparator alone gave 6 to 12 ns from CLK to Q at tt.
+     - calib prints strobe_q_ns, from STROBE rising to the latch decision, and strobe_margin_us to the sampling edge (7.3 ns and 24.99 us at tt), and offset_cal. The planted fault comparator_polarity, the comparator's inputs swapped, fails offset_cal_tt. A scratch run of the comparator alone gave 6 to 12 ns from CLK to Q at tt.
    * - DR5
      - With AZ still driving its switches after DONE, the inverting input is
        tied to OUT or REF in normal operation.
@@ -65,7 +66,9 @@ schematics, unless the line says otherwise.
      - medium
      - Cc of 2.4 pF with a 24 uA tail, p2 above 1.5 times the GBW.
      - closed (bw_gain32), follower (pm_follower) and loop (pm_loop) at
-       -40, 27 and 125 C at every corner.
+       -40, 27 and 125 C at every corner, and again at the crossing corners
+       (doc/crossings.rst: bw_gain32 at least 239 kHz, pm_follower 66.2 deg,
+       pm_loop 72.9 deg).
    * - DR7
      - The noise budget left out the NMOS load and the switches.
      - medium (stretch row)
@@ -87,3 +90,42 @@ schematics, unless the line says otherwise.
        sample's mismatch, and reads the offset at -40 and 125 C.
      - drift (project row drift_after_27c, printed, no limit in the
        specification).
+   * - DR9
+     - The logic bench compared the search with the nearest code sum, but a
+       sub-binary search stops up to one search window below the threshold,
+       so correct logic would fail it most of the time.
+     - high
+     - The bench checks the code against a bit-by-bit reference search of its
+       own and the residual against one search window below zero.
+     - not yet: the Icarus bench of the logic and the keep-or-clear fault are
+       not built.
+   * - DR10
+     - The plan put the ladder's input source in the array of 10/2.5 units,
+       but the circuit's source is two 4/1 fingers that mirror the op-amp's
+       bias diode; drawn as a unit it fails LVS or loses current.
+     - medium
+     - The source stays two 4/1 fingers with the bias diode's finger
+       geometry, in column 0 beside the array inside the dummy ring.
+     - LVS of the ladder (signoff/ladder.toml), and trim_range on the
+       extracted ladder at every corner. The planted fault mirror_output
+       shows that LVS of a drawn block catches one misdrawn unit.
+   * - DR11
+     - circuits/autonul.spice included its leaves, so a command bench that
+       puts the extracted netlist first would meet a second definition of
+       each leaf, and its d_cosim path would keep a literal $ROOT.
+     - medium
+     - circuits/autonul.spice wires the leaves without including them;
+       benches/whole.inc includes the leaves and then the top.
+     - calib and the mismatch row offset_cal_samples run on the extracted
+       core. model_agreement is not built yet, so the command bench itself
+       is not covered.
+   * - DR12
+     - The trim DAC is not additive: at tt the offset at code 2047 lies
+       about 0.96 mV below the sum of its single-bit weights, so a linear
+       model lands codes away from the circuit.
+     - medium
+     - trim adds operating points at codes 1023, 2047, 3071 and 3072 and
+       prints superposition_uv, the worst difference from the weights' sums.
+       The model's bow fitted from these points is not built yet.
+     - trim prints superposition_uv at every corner; the post script's tests
+       hold a case with a known 500 uV error. model_agreement is not built.

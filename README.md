@@ -52,30 +52,31 @@ benches/ are plain ngspice decks, each named after the figure that it measures.
 
 <!-- results: written by doc/results.py -->
 
-Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from. No layout is extracted yet, so every figure is from the schematic. A row with no limit has no worst value, so read its Least and Greatest columns.
+Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from: "extracted core" means that opamp, compmirror, ladder and collectors ran as extracted from their layouts and trimdrive, fbnet, inswitch, comparator and digbuf as schematics. A row with no limit has no worst value, so read its Least and Greatest columns.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 44.136 | uV | tt | 44.136 | 44.136 | met on the schematic |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 44.136 | uV | tt | 5.619 | 44.136 | met on the schematic |
-| Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met on the schematic |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 |  | uV |  |  |  | not measured |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 |  | uV |  |  |  | not measured |
-| Correction range, half span, input-referred | at least 10 | 18.939 | mV | ss_cold temp=-40 | 18.939 | 30.072 | met on the schematic |
-| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 16.557 | mV | ss_cold sample 4 | 16.557 | 31.122 | met on the schematic |
-| Largest gap between sorted correction values, input-referred | at most 80 | 54.834 | uV | ff_hot temp=27 | 38.246 | 54.834 | met on the schematic |
-| Largest gap between sorted correction values, every sample | at most 80 | 54.993 | uV | tt sample 15 | 34.058 | 54.993 | met on the schematic |
-| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 257.23 | kHz | ss_cold temp=125 | 257.23 | 484.27 | met on the schematic |
-| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 68.081 | deg | ff_hot temp=125 | 68.081 | 87.973 | met on the schematic |
-| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 73.812 | deg | ff_hot gain=4 temp=125 | 73.812 | 90.404 | met on the schematic |
-| Supply current with the clock stopped, after calibration | at most 0.3 | 0.19637 | mA | tt | 0.19637 | 0.19637 | met on the schematic |
-| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 48.678 | nV/rtHz | ff_hot | 34.279 | 48.678 | missed on the schematic (stretch) |
-| Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs of the calibration state machine after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit | no limit | 234.36 | uV | tt sample 1 | 34.674 | 358.97 | measured on the schematic (stretch) |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 27.112 | uV | tt | 27.112 | 27.112 | met, extracted core |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 51.518 | uV | ff_hot | 0.57547 | 51.518 | met, extracted core |
+| Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, extracted core |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 |  | uV |  |  |  | not measured: model not built |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 |  | uV |  |  |  | not measured: model against the extracted core not built |
+| Correction range, half span, input-referred | at least 10 | 19.027 | mV | ss_cold temp=-40 | 19.027 | 29.966 | met, extracted core |
+| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 15.639 | mV | ss_cold sample 14 | 15.639 | 31.594 | met, extracted core |
+| Largest gap between sorted correction values, input-referred | at most 80 | 54.624 | uV | ff_hot temp=27 | 38.422 | 54.624 | met, extracted core |
+| Largest gap between sorted correction values, every sample | at most 80 | 55.33 | uV | tt sample 17 | 34.573 | 55.33 | met, extracted core |
+| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 247.22 | kHz | ss_cold temp=125 | 247.22 | 461.8 | met, extracted core |
+| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 67.165 | deg | ff_hot temp=125 | 67.165 | 86.173 | met, extracted core |
+| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 73.489 | deg | ff_hot gain=4 temp=125 | 73.489 | 90.314 | met, extracted core |
+| Supply current with the clock stopped, after calibration | at most 0.3 | 0.19637 | mA | tt | 0.19637 | 0.19637 | met, extracted core |
+| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 48.789 | nV/rtHz | ff_hot | 34.497 | 48.789 | missed, extracted core (stretch) |
+| Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 |  |  |  |  |  | not measured: logic bench not built |
+| Unknown outputs of the calibration state machine after reset in Icarus | at most 0 |  |  |  |  |  | not measured: logic bench not built |
+| DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured: flow not built |
+| Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured: flow not built |
+| Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured: flow not built |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit | no limit | 57.358 | uV | tt sample 1 | 17.811 | 314.05 | measured, extracted core (stretch) |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 46.308 | uV | tt sample 6 | 13.269 | 46.308 | met, extracted core |
 
 <!-- end of results -->
 
@@ -100,6 +101,53 @@ signoff/autonul.limits.toml, which is a locked copy. Only a run whose last line
 is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
+The whole run, `signoff run signoff/autonul.toml -j 8`, took 8 min 47 s of wall
+time on 8 cores (2026-12-24, extracted core). CI also runs signoff/opamp.toml,
+signoff/compmirror.toml, signoff/ladder.toml and signoff/collectors.toml, which
+check DRC, LVS and one row on each drawn block alone.
+
+The layout of the drawn blocks, into build/layout/ (`make all` draws it too):
+
+    make layout
+
+The crossing runs, kept outside CI and recorded in doc/crossings.rst:
+
+    make crossings
+
+## Layout
+
+Four blocks are drawn, each by a short Magic Tcl script in layout/ that places
+the kit's device generators and draws the wires with box and paint. Every
+bench of signoff/autonul.toml simulates them from their extracted layouts; the
+other blocks are simulated from their schematics. doc/layout_png.py (run with
+$PYTHON_EXE) draws the pictures from build/layout/.
+
+| Block | Size (um) | Area (um2) | Arrangement |
+|---|---|---|---|
+| opamp | 108.77 x 73.83 | 8030 | input pair common-centroid, A B B A over B A A B, with a dummy at each end of both rows, in a tap ring; NMOS load row dummy, A, B, B, A, dummy, sharing the pair's columns; degeneration resistors stacked in one orientation; second-stage NMOS level with the load row; Cc (MIM) under the output PMOS; bias row and its filter resistor above |
+| compmirror | 57.73 x 14.06 | 812 | one row of eight 8/4 lvt units, the two mirrors interdigitated and mirrored about the row's centre (diode A, output B, output A, diode B, then the same in reverse), a dummy at each end, in one n-well whose top side is the VDD bus |
+| ladder | 64.05 x 86.05 | 5512 | regular array of identical 10/2.5 units (the twelve M/3M stages and the terminator) inside a ring of dummies, 111 units with 49 dummies; the input source, two 4/1 fingers of the bias diode's geometry, in column 0 beside the array |
+| collectors | 40.00 x 25.22 | 1009 | one row of diode and output units of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, dummies at both ends, substrate guard ring |
+
+![opamp](doc/layout_opamp.png)
+![compmirror](doc/layout_compmirror.png)
+![ladder](doc/layout_ladder.png)
+![collectors](doc/layout_collectors.png)
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ whose first lines say that it
+is a deliberate test bug. `signoff run` applies it to a copy of the project and
+checks that the named check fails there.
+
+| Fault | Configuration | Patch | Must fail |
+|---|---|---|---|
+| comparator_polarity | signoff/autonul.toml | the comparator's INP and INM swapped in circuits/autonul.spice | offset_cal_tt |
+| mirror_output | signoff/compmirror.toml | one output unit of a compensation mirror drawn onto the other first-stage drain in layout/compmirror.tcl (copy built with `make layout`) | LVS |
+
+The planted faults on the model and on the logic are not built yet and are
+listed in signoff/pending.
+
 ## Calibration
 
 | CAL | AZ | Taps | AP | AM | Mode |
@@ -121,3 +169,4 @@ positive.
 
 - doc/design_review.rst: the review table and the bench that covers each case.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/crossings.rst: the crossing runs, with their command and what each printed.
