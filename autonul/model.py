@@ -1,0 +1,230 @@
+"""Model bench: block runs of the leaves in ngspice, then the real-number model in Icarus.
+
+Run by signoff as a command bench from the project's root, once for each corner
+and mismatch sample. The block deck includes the run's header and netlist, so the
+model sees the extracted core and the sample's mismatch.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from autonul.trimgap import BITS, FULL
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches/model_blocks.inc"
+SOURCES = (ROOT / "model/calibrate.sv", ROOT / "model/autonul_model.sv", ROOT / "rtl/sar_cal.sv")
+
+SINGLE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
+BOW_CODES = (1023, 2047, 3071, 3072, FULL)
+OTHER_POINTS = ("a0", "p1", "rail_0", "rail_4095", "shift_code", "follower_shift",
+                "amplifier_shift", "gain_shift", "comparator")
+PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS))
+              + ("bow_a", "bow_b", "a0", "p1", "swing_low", "swing_high", "vc", "shift"))
+
+POINT = re.compile(r"^(\w+) = (\S+)$")
+
+
+class ModelError(RuntimeError):
+    """A block run or the model failed, or its output could not be read."""
+
+
+# BLOCK RUNS
+
+def block_deck(header, netlist):
+    return "\n".join([
+        "* Autonul model block runs",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {BLOCKS}",
+        ".end",
+        "",
+    ])
+
+
+def read_points(path):
+    """The 'name = value' lines that the block deck prints, as floats."""
+    points = {}
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    for line in lines:
+        line = line.strip()
+        if not line:
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise ModelError(f"{path}: unreadable line {line!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{path}: {name} is not a number ({text})") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is {text}")
+        if name in points:
+            raise ModelError(f"{path}: {name} appears twice")
+        points[name] = value
+    wanted = ([f"follower_{code}" for code in SINGLE_CODES + BOW_CODES] + list(OTHER_POINTS))
+    missing = [name for name in wanted if name not in points]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
+    return points
+
+
+def run_blocks(run_dir, header, netlist):
+    deck = run_dir / "blocks.sp"
+    deck.write_text(block_deck(header, netlist))
+    points = run_dir / "block_points.txt"
+    points.unlink(missing_ok=True)
+    with open(run_dir / "blocks.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed on the block runs (exit {result.returncode}), see {run_dir}/blocks.log")
+    return read_points(points)
+
+
+# PARAMETERS
+
+def bend_terms(x):
+    """The two shapes of the bow, x |x|^0.5 and x |x|."""
+    return x * math.sqrt(abs(x)), x * abs(x)
+
+
+def bow_basis(weights, code):
+    """Bow shapes of a code: g(s) less the sum of g over its single bits."""
+    total = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+    first, second = bend_terms(total)
+    for bit, weight in enumerate(weights):
+        if code >> bit & 1:
+            one, two = bend_terms(weight)
+            first -= one
+            second -= two
+    return first, second, total
+
+
+def fit_bow(v0, weights, offsets):
+    """Least-squares bow from the multi-bit points, and its worst fit error in volts."""
+    rows = []
+    for code in BOW_CODES:
+        first, second, total = bow_basis(weights, code)
+        rows.append((first, second, offsets[code] - v0 - total))
+    s11 = sum(a * a for a, _, _ in rows)
+    s12 = sum(a * b for a, b, _ in rows)
+    s22 = sum(b * b for _, b, _ in rows)
+    t1 = sum(a * e for a, _, e in rows)
+    t2 = sum(b * e for _, b, e in rows)
+    determinant = s11 * s22 - s12 * s12
+    if abs(determinant) <= 1e-30 * max(s11 * s22, 1e-300):
+        raise ModelError("the bow points do not determine the bow")
+    bow_a = (t1 * s22 - t2 * s12) / determinant
+    bow_b = (s11 * t2 - s12 * t1) / determinant
+    worst = max(abs(e - bow_a * a - bow_b * b) for a, b, e in rows)
+    return bow_a, bow_b, worst
+
+
+def parameters(points):
+    """Model parameters of one corner or sample from its block runs."""
+    offsets = {code: points[f"follower_{code}"] for code in SINGLE_CODES + BOW_CODES}
+    v0 = offsets[0]
+    weights = [offsets[1 << bit] - v0 for bit in range(BITS)]
+    bow_a, bow_b, fit_error = fit_bow(v0, weights, offsets)
+    params = {"v0": v0}
+    params.update({f"w{bit}": weight for bit, weight in enumerate(weights)})
+    params.update({
+        "bow_a": bow_a,
+        "bow_b": bow_b,
+        "a0": points["a0"],
+        "p1": points["p1"],
+        "swing_low": min(points["rail_0"], points["rail_4095"]),
+        "swing_high": max(points["rail_0"], points["rail_4095"]),
+        "vc": points["comparator"],
+        "shift": points["amplifier_shift"] - points["follower_shift"],
+    })
+    return params, fit_error
+
+
+def write_parameters(path, params):
+    path.write_text("".join(f"{name} {params[name]:.12e}\n" for name in PARAMETERS))
+
+
+# MODEL IN ICARUS
+
+def compile_model(run_dir):
+    image = run_dir / "calibrate.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def run_model(image, params_path, offsets_path=None):
+    command = ["vvp", "-n", str(image), f"+params={params_path}"]
+    if offsets_path is not None:
+        command.append(f"+offsets={offsets_path}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
+        raise ModelError(f"the model failed:\n{output}")
+    return output
+
+
+def model_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        match = POINT.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    wanted = ("code", "done_ms", "residual_uv", "offset_signed_uv", "offset_uv", "gain_25us")
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise ModelError(f"the model printed no {', '.join(missing)}:\n{output}")
+    return figures
+
+
+def calibrate(run_dir, header, netlist):
+    """Block runs, parameters and one model calibration; all figures of the model bench."""
+    points = run_blocks(run_dir, header, netlist)
+    params, fit_error = parameters(points)
+    params_path = run_dir / "model_parameters.txt"
+    write_parameters(params_path, params)
+    figures = model_figures(run_model(compile_model(run_dir), params_path))
+    figures.update({
+        "v0_mv": params["v0"] * 1e3,
+        "bow_fit_uv": fit_error * 1e6,
+        "comparator_mv": params["vc"] * 1e3,
+        "a0": params["a0"],
+        "pole_hz": params["p1"] / (2 * math.pi),
+        "shift_uv": params["shift"] * 1e6,
+        "gain32": points["gain_shift"],
+    })
+    return figures, params
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise ModelError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
+
+
+def main():
+    try:
+        run_dir, header, netlist = environment()
+        figures, _ = calibrate(run_dir, header, netlist)
+    except ModelError as error:
+        sys.exit(f"model: {error}")
+    for name in ("offset_uv", "offset_signed_uv", "code", "residual_uv", "gain_25us", "done_ms",
+                 "v0_mv", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv", "gain32"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,212 @@
+* Block runs of the model: the leaves wired as in circuits/autonul.spice, the logic replaced by sources
+
+* The leaves are instantiated in the order of circuits/autonul.spice, so that a
+* mismatch sample draws the same values here as in the whole circuit. Nothing
+* before them draws mismatch. The decks that include this file put the run's
+* header and netlist first.
+
+.option reltol=1e-4
+
+* SUPPLIES AND REFERENCES
+.csparam half = {vdd/2}
+vdd vdd 0 {vdd}
+vrefsrc refsrc 0 0.70
+rref refsrc ref 100
+ibias ibias 0 10u
+
+* HALL PLATE MODEL
+vbiasp platep 0 0.90
+vbiasn platen 0 0.50
+rplate1 platep sensep 2k
+rplate2 sensep platen 2k
+rplate3 platep senseb 2k
+rplate4 senseb platen 2k
+vstep sensen senseb 0
+
+* MODES
+* CAL = 1, AZ = 1 is the reset follower, CAL = 1, AZ = 0 detection, CAL = 0 the
+* amplifier at gain 32. The control section sets these sources and the trim
+* levels with alter, so the netlist is read once.
+.csparam vdd_level = {vdd}
+vcal cal 0 {vdd}
+vaz az 0 {vdd}
+vg1 g1 0 {vdd}
+vg0 g0 0 {vdd}
+
+* TRIM LEVELS
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+vtrim6 trim6 0 0
+vtrim7 trim7 0 0
+vtrim8 trim8 0 0
+vtrim9 trim9 0 0
+vtrim10 trim10 0 0
+vtrim11 trim11 0 0
+
+* COMPARATOR STIMULUS
+* The comparator sees CIN in place of OUT, set from REF, and one STROBE edge.
+vcin cin ref 0
+vstrobe strobe 0 pulse(0 {vdd} 0.3u 1n 1n 5u 10u)
+vclk clk 0 0
+vrst rst_n 0 0
+
+* LEAVES
+xfb 0 sensep sensen ref out pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 fbnet
+xsw vdd 0 g0 g1 cal az pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 ref out ap am inswitch
+xamp vdd 0 ap amx out ibias vbp d1 d2 opamp
+xdrv vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
++ ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 trimdrive
+xlad vdd 0 vbp ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 la lb ladder
+xcol 0 la lb ma mb collectors
+xmir vdd ma mb d1 d2 compmirror
+xcmp vdd 0 cin ref strobe cmp comparator
+xbclk vdd 0 clk clkbuf digbuf
+xbrst vdd 0 rst_n rstbuf digbuf
+
+* LOAD
+cload out 0 10p
+rload out 0 20k
+
+* LOOP BREAK
+* A DC path from the switches to the inverting input, and the AC drive beside it
+lbreak am amx 1T
+cbreak amx acin 1
+vac acin 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set numdgt=12
+echo "" > block_points.txt
+
+* FOLLOWER AT THE TRIM POINTS
+* Code 0, each bit alone and all ones give v0 and the weights, the others the bow.
+foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
+  let rest = $code
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+    let level = (rest - 2 * floor(rest / 2)) * vdd_level
+    alter vtrim$bit dc = $&level
+    let rest = floor(rest / 2)
+  end
+  destroy all
+  op
+  let follower_$code = v(out) - v(ref)
+  print follower_$code >> block_points.txt
+end
+
+* OPEN LOOP AT CODE 2048
+* The loop is closed for DC through lbreak and opened for AC by it.
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  alter vtrim$bit dc = 0
+end
+alter vtrim11 dc = $&vdd_level
+destroy all
+ac dec 50 0.1 100meg
+let gain = mag(v(out) / v(amx))
+meas ac a0 find gain at=0.1
+let corner_gain = a0 / sqrt(2)
+meas ac f1 when gain=corner_gain fall=1
+let p1 = 2 * pi * f1
+print a0 >> block_points.txt
+print p1 >> block_points.txt
+
+* RAILS IN DETECTION
+* The offset at code 0 is negative and drives OUT low, at 4095 high.
+alter vaz dc = 0
+foreach code 0 4095
+  let level = $code / 4095 * vdd_level
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+    alter vtrim$bit dc = $&level
+  end
+  destroy all
+  op
+  let rail_$code = v(out) - v(ref)
+  print rail_$code >> block_points.txt
+end
+alter vaz dc = $&vdd_level
+
+* FOLLOWER SEARCH
+* The follower's own sign stands in for the comparator, MSB first, to find a
+* code near zero for the mode shift. Every op makes a new plot, so the search
+* runs on variables.
+set code = 0
+set weight = 2048
+foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
+  let trial = $code + $weight
+  set trial = "$&trial"
+  let rest = $trial
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11
+    let level = (rest - 2 * floor(rest / 2)) * vdd_level
+    alter vtrim$b dc = $&level
+    let rest = floor(rest / 2)
+  end
+  destroy all
+  op
+  if v(out) - v(ref) <= 0
+    set code = $trial
+  end
+  let half_weight = $weight / 2
+  set weight = "$&half_weight"
+end
+
+* MODE SHIFT AT THAT CODE
+* The follower offset, then the amplifier's at gain 32 with its gain from the
+* 1 mV step between two operating points, as in calib.
+let rest = $code
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+  let level = (rest - 2 * floor(rest / 2)) * vdd_level
+  alter vtrim$bit dc = $&level
+  let rest = floor(rest / 2)
+end
+destroy all
+op
+let shift_code = $code
+let follower_shift = v(out) - v(ref)
+print shift_code >> block_points.txt
+print follower_shift >> block_points.txt
+alter vcal dc = 0
+op
+let rest_out = v(out) - v(ref)
+set rest_out = "$&rest_out"
+alter vstep dc = -1m
+op
+let gain_shift = (v(out) - v(ref) - $rest_out) / 1m
+let amplifier_shift = $rest_out / gain_shift
+print amplifier_shift >> block_points.txt
+print gain_shift >> block_points.txt
+alter vstep dc = 0
+alter vcal dc = $&vdd_level
+
+* COMPARATOR OFFSET
+* Bisection on CIN - REF over +-40 mV, one STROBE edge each, nine steps to
+* 0.16 mV. CMP is 1 when CIN - REF is above the offset. The op-amp waits at its
+* lower rail in detection, which keeps the steps long. The threshold moves by
+* about 0.3 mV with the op-amp's state and the step limit, through the step
+* control, a fraction of a uV at the input.
+alter vaz dc = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+  alter vtrim$bit dc = 0
+end
+set low = -40e-3
+set high = 40e-3
+repeat 9
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vcin dc = $middle
+  destroy all
+  tran 10n 0.8u
+  meas tran decided find v(cmp) at=0.7u
+  if decided > half
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let comparator = ($low + $high) / 2
+print comparator >> block_points.txt
+.endc

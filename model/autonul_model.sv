@@ -1,0 +1,121 @@
+// Real-number model of the Autonul calibration loop around the sar_cal logic.
+`timescale 1ns / 1ps
+
+module autonul_model (
+  input  logic        clk,
+  input  logic        rst_n,
+  output logic [11:0] trim,
+  output logic        cal,
+  output logic        az,
+  output logic        strobe,
+  output logic        done,
+  output logic        cmp
+);
+
+  // PARAMETERS OF ONE CORNER OR SAMPLE
+  // Offsets are input-referred, in volts, from the block runs of the same netlist.
+  real v0;              // follower offset at code 0
+  real w [0:11];        // follower offset at code 2^i less v0
+  real bow_a;           // bow of the correction, V^-0.5
+  real bow_b;           // bow of the correction, V^-1
+  real a0;              // open-loop DC gain
+  real p1;              // open-loop pole, rad/s
+  real swing_low;       // OUT - REF at the lower rail
+  real swing_high;      // OUT - REF at the upper rail
+  real vc;              // comparator offset, CMP = 1 when OUT - REF > vc
+  real shift;           // gain-32 offset less follower offset near the final code
+
+  // RESIDUAL OFFSET
+  // v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
+  // weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|. The weights
+  // stay exact at their own codes, and g bends the sum of several bits.
+  function automatic real bend(input real x);
+    real size;
+    size = x < 0.0 ? -x : x;
+    bend = bow_a * x * $sqrt(size) + bow_b * x * size;
+  endfunction
+
+  function automatic real residual(input logic [11:0] code);
+    real sum, single;
+    sum = 0.0;
+    single = 0.0;
+    for (int bit_index = 0; bit_index < 12; bit_index++)
+      if (code[bit_index]) begin
+        sum += w[bit_index];
+        single += bend(w[bit_index]);
+      end
+    residual = v0 + sum + bend(sum) - single;
+  endfunction
+
+  // OUTPUT AFTER CALIBRATION
+  // The gain-32 amplifier sees the follower's residual plus the mode shift.
+  function automatic real offset_after(input logic [11:0] code);
+    offset_after = residual(code) + shift;
+  endfunction
+
+  // DETECTION
+  // The op-amp leaves its follower state when AZ falls and moves as one pole:
+  // OUT - REF = a0 v(c) (1 - exp(-p1 t)), clipped at the rails.
+  function automatic real detected(input logic [11:0] code, input real seconds);
+    real out_ref;
+    out_ref = a0 * residual(code) * (1.0 - $exp(-p1 * seconds));
+    if (out_ref > swing_high) out_ref = swing_high;
+    if (out_ref < swing_low)  out_ref = swing_low;
+    detected = out_ref;
+  endfunction
+
+  function automatic real gain_at(input real seconds);
+    gain_at = a0 * (1.0 - $exp(-p1 * seconds));
+  endfunction
+
+  realtime detect_start;
+
+  always @(negedge az) detect_start = $realtime;
+
+  always @(posedge strobe)
+    cmp <= detected(trim, ($realtime - detect_start) * 1.0e-9) > vc;
+
+  initial cmp = 1'b0;
+
+  // LOGIC
+  sar_cal logic_core (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .cmp    (cmp),
+    .trim   (trim),
+    .cal    (cal),
+    .az     (az),
+    .strobe (strobe),
+    .done   (done)
+  );
+
+  // PARAMETER FILE
+  // One "name value" pair a line, the names as above, with w0 to w11 for the weights.
+  task automatic load(input string path);
+    int file, count, bit_index;
+    string name;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "autonul_model: cannot open %s", path);
+    count = 0;
+    while ($fscanf(file, "%s %f", name, value) == 2) begin
+      if      (name == "v0")         v0 = value;
+      else if (name == "bow_a")      bow_a = value;
+      else if (name == "bow_b")      bow_b = value;
+      else if (name == "a0")         a0 = value;
+      else if (name == "p1")         p1 = value;
+      else if (name == "swing_low")  swing_low = value;
+      else if (name == "swing_high") swing_high = value;
+      else if (name == "vc")         vc = value;
+      else if (name == "shift")      shift = value;
+      else if ($sscanf(name, "w%d", bit_index) == 1 && bit_index >= 0 && bit_index < 12)
+        w[bit_index] = value;
+      else $fatal(1, "autonul_model: unknown parameter %s in %s", name, path);
+      count++;
+    end
+    if (!$feof(file)) $fatal(1, "autonul_model: unreadable line after %0d parameters in %s", count, path);
+    $fclose(file);
+    if (count != 21) $fatal(1, "autonul_model: %0d parameters in %s, 21 expected", count, path);
+  endtask
+
+endmodule
