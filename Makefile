@@ -1,6 +1,6 @@
 COSIM := build/cosim
 
-.PHONY: all layout calib crossings test results clean
+.PHONY: all layout calib flow crossings test results clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := opamp compmirror ladder collectors
@@ -35,6 +35,10 @@ build/layout/%.gds: layout/%.tcl
 calib: build/sar_cosim.so
 	signoff sim signoff/autonul.toml calib --corner tt
 
+# CALIBRATION LOGIC FLOW
+flow:
+	flow/run.py
+
 # CROSSING RUNS
 # Each block's shortest bench at the crossing corners of crossings/crossings.toml,
 # outside CI. The logs in build/crossings/ are recorded in doc/crossings.rst.
@@ -62,4 +66,4 @@ results:
 	python3 doc/results.py
 
 clean:
-	rm -rf $(COSIM) build/sar_cosim.so build/layout
+	rm -rf $(COSIM) build/sar_cosim.so build/layout build/flow

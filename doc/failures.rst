@@ -110,6 +110,14 @@ Unknown outputs in an Icarus reset test
   edge, so every flip-flop stayed unknown. Reset must be driven low from an
   initial block after time 0. The RTL is unchanged.
 
+Hold margin lost after routing
+  With ``HOLD_SLACK_MARGIN`` at 0.1 ns the routed logic, timed at the fast
+  corner alone, kept 0.090 ns on the removal check of the search registers
+  against the synchronised reset. The flow repairs hold on estimated
+  parasitics with both corners loaded in one session, and its figure came
+  out above the one-corner figure on the extracted parasitics. The margin
+  is 0.2 ns now, which leaves 0.233 ns.
+
 Benches
 -------
 

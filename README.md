@@ -165,6 +165,34 @@ OUT > REF. DONE rises 26 clocks after the first edge, and the code stays on
 TRIM[11:0] as readback. Code 0 gives the most negative correction and 4095 the most
 positive.
 
+## Calibration logic flow
+
+The calibration logic is also taken alone through the stock OpenROAD flow
+(OpenROAD-flow-scripts, platform sky130hd), as a check that rtl/sar_cal.sv
+synthesises, routes and meets timing in the kit's cells. flow/run.py runs
+synthesis, floorplan, placement, clock tree, routing and finishing into
+build/flow/, with the design config and constraints in flow/. It then times the
+routed logic on its extracted parasitics one corner at a time, with the slow
+(ss, -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty views of the kit
+and the 5% early and late derate of flow/constraint.sdc. The flow bench of
+signoff/autonul.toml runs the same script.
+
+    make flow
+
+| Figure | Value (2026-12-24) | Limit |
+|---|---|---|
+| violations (detailed route DRC and antenna) | 0 | at most 0 |
+| setup_slack_ns | 14997.31 | at least 0 |
+| hold_slack_ns | 0.233 | at least 0 |
+
+The setup figure is the half-period path from cmp, whose delay counts from the
+falling edge that strobes the comparator. The worst hold path is the removal
+check of the search registers against the synchronised reset at the fast
+corner. The routed block has 133 cells (29 flip-flops, 8 clock buffers and 23
+repair buffers among them) besides 30 tap cells and the fillers, on a die of
+60 x 60 um with 61% of the core used. A run took 1 min 26 s of wall time on one
+thread.
+
 ## Documents
 
 - doc/design_review.rst: the review table and the bench that covers each case.
