@@ -148,6 +148,22 @@ Results lost between operating points
   ``let`` vanished before the drift was computed. The bench carries the code
   and the offsets in control variables.
 
+Keyword as a function name in the logic bench
+  A testbench function named ``inside`` stopped iverilog with a syntax
+  error, because ``inside`` is a SystemVerilog operator. The function is
+  ``correctable`` now.
+
+Unpacked array parameters in Icarus
+  Icarus 13 rejects a ``localparam`` that is an unpacked array ("sorry:
+  unpacked array parameters are not supported yet"). The reset points of
+  the logic bench are initialised variables.
+
+String arms of a conditional in Icarus
+  iverilog would not elaborate a conditional operator whose arms were a
+  string literal and a ``$sformatf`` call ("Data types bool and string of
+  ternary do not match"). The logic bench chooses its message with ``if``
+  and ``else``.
+
 Layout
 ------
 

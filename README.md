@@ -144,9 +144,10 @@ checks that the named check fails there.
 |---|---|---|---|
 | comparator_polarity | signoff/autonul.toml | the comparator's INP and INM swapped in circuits/autonul.spice | offset_cal_tt |
 | mirror_output | signoff/compmirror.toml | one output unit of a compensation mirror drawn onto the other first-stage drain in layout/compmirror.tcl (copy built with `make layout`) | LVS |
+| keep_or_clear | signoff/autonul.toml | the two arms of the decision in rtl/sar_cal.sv exchanged, so that the trial bit is kept when CMP = 1 and cleared when CMP = 0 | logic_bench |
 
-The planted faults on the model and on the logic are not built yet and are
-listed in signoff/pending.
+The planted fault on the model is not built yet and is listed in
+signoff/pending.
 
 ## Calibration
 
@@ -164,6 +165,43 @@ comparator decides on that edge, and the bit is cleared at the next rising edge 
 OUT > REF. DONE rises 26 clocks after the first edge, and the code stays on
 TRIM[11:0] as readback. Code 0 gives the most negative correction and 4095 the most
 positive.
+
+## Logic bench
+
+The logic bench runs rtl/sar_cal.sv inside the real-number model of the loop
+in Icarus (benches/logic_tb.sv), with the model parameters of the typical
+corner on the extracted core (tests/cases/model_parameters_tt.txt). It
+calibrates 407 offsets, spread over the correction window with its two ends
+and four values just outside it. Each code must equal that of a reference
+search in the testbench, which takes its decisions from the model's residual,
+gain and comparator offset 25 us into detection and never from CMP. For an
+offset inside the window the residual, less the comparator term, must lie
+within one search window below zero (50.5 uV, which is w0 at tt). DONE must
+rise 26 clocks after the first rising edge after reset release, CAL must stay
+high during the search, and CAL and AZ must stay low for six clocks after
+DONE. Five more runs assert reset in the middle of a search, from the
+synchroniser to the detection of bit 0, and check the reset values and the
+code of the search that follows.
+
+The reset test (benches/logic_reset_tb.sv) starts with rst_n and CMP
+unknown, drives rst_n low at 1 ns and keeps CMP unknown with the clock
+running. It counts the output bits that are X or Z at six points: after the first rising and falling edges, in the second clock, just
+before release, just after release and just before the next rising edge.
+
+    signoff sim signoff/autonul.toml logic --corner tt
+
+| Figure | Clean RTL | keep_or_clear applied | Limit |
+|---|---|---|---|
+| failures | 0 | 820 | at most 0 |
+| unknown_outputs | 0 | 0 | at most 0 |
+| checks | 1649 | 1649 | |
+| offsets | 407 | 407 | |
+
+Both columns were printed on 2026-12-24. The clean column is from the command
+above. The fault column is from `python3 -m autonul.logic` on a copy of the
+project with tests/faults/keep_or_clear.patch applied, where every code and
+residual check failed. `signoff run --only faults` was not run, because it
+also repeats the comparator_polarity fault on the whole circuit.
 
 ## Calibration logic flow
 
