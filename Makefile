@@ -1,6 +1,6 @@
 COSIM := build/cosim
 
-.PHONY: all layout calib flow crossings test results clean
+.PHONY: all layout calib flow record crossings test results clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := opamp compmirror ladder collectors
@@ -38,6 +38,13 @@ calib: build/sar_cosim.so
 # CALIBRATION LOGIC FLOW
 flow:
 	flow/run.py
+
+# OFFSET RECORD OF THE MODEL
+# The model bench at tt with its mismatch samples, then 1000 offsets in the model,
+# written to doc/record.rst. Outside CI.
+record:
+	signoff sim signoff/autonul.toml model --corner tt
+	python3 -m autonul.record
 
 # CROSSING RUNS
 # Each block's shortest bench at the crossing corners of crossings/crossings.toml,

@@ -20,10 +20,12 @@ SOURCES = (ROOT / "model/calibrate.sv", ROOT / "model/autonul_model.sv", ROOT / 
 
 SINGLE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
 BOW_CODES = (1023, 2047, 3071, 3072, FULL)
-OTHER_POINTS = ("a0", "p1", "rail_0", "rail_4095", "shift_code", "follower_shift",
-                "amplifier_shift", "gain_shift", "comparator")
+SHIFT_CODES = (2048, 3072)
+OTHER_POINTS = ("a0", "p1", "rail_0", "rail_4095", "amplifier_2048", "gain_2048",
+                "amplifier_3072", "gain_3072", "comparator")
 PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS))
-              + ("bow_a", "bow_b", "a0", "p1", "swing_low", "swing_high", "vc", "shift"))
+              + ("bow_a", "bow_b", "a0", "p1", "swing_low", "swing_high", "vc", "shift",
+                 "shift_slope"))
 
 POINT = re.compile(r"^(\w+) = (\S+)$")
 
@@ -144,9 +146,21 @@ def parameters(points):
         "swing_low": min(points["rail_0"], points["rail_4095"]),
         "swing_high": max(points["rail_0"], points["rail_4095"]),
         "vc": points["comparator"],
-        "shift": points["amplifier_shift"] - points["follower_shift"],
     })
+    params["shift"], params["shift_slope"] = mode_shift(points, offsets)
     return params, fit_error
+
+
+def mode_shift(points, offsets):
+    """Gain-32 offset less follower offset, as a line in the follower offset, at zero and its slope."""
+    (low, high) = SHIFT_CODES
+    shift_low = points[f"amplifier_{low}"] - offsets[low]
+    shift_high = points[f"amplifier_{high}"] - offsets[high]
+    span = offsets[high] - offsets[low]
+    if abs(span) < 1e-6:
+        raise ModelError(f"codes {low} and {high} give the same follower offset")
+    slope = (shift_high - shift_low) / span
+    return shift_low - slope * offsets[low], slope
 
 
 def write_parameters(path, params):
@@ -202,7 +216,8 @@ def calibrate(run_dir, header, netlist):
         "a0": params["a0"],
         "pole_hz": params["p1"] / (2 * math.pi),
         "shift_uv": params["shift"] * 1e6,
-        "gain32": points["gain_shift"],
+        "shift_slope": params["shift_slope"],
+        "gain32": points["gain_2048"],
     })
     return figures, params
 
@@ -222,7 +237,8 @@ def main():
     except ModelError as error:
         sys.exit(f"model: {error}")
     for name in ("offset_uv", "offset_signed_uv", "code", "residual_uv", "gain_25us", "done_ms",
-                 "v0_mv", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv", "gain32"):
+                 "v0_mv", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv", "shift_slope",
+                 "gain32"):
         print(f"{name} = {figures[name]:.6g}")
 
 

@@ -11,6 +11,12 @@ save v(out) v(ref) v(done) v(rst_n) v(xdut.strobe) v(xdut.clkbuf) v(xdut.xcmp.lp
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
 tran 50n 1.7m 0 200n
 
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata calib_wave.txt v(out) v(ref) v(done) v(xdut.strobe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
++ v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
+
 meas tran t_release when v(rst_n)=half rise=1
 meas tran t_done when v(done)=half rise=1
 let done_ms = (t_done - t_release) * 1e3

@@ -26,8 +26,10 @@ vsigp inp sensep dc 0 ac 0.5
 vsign inn sensen dc 0 ac 0.5 180
 
 * GAIN 32, NORMAL MODE
-rg1 vdd g1 1k
-rg0 vdd g0 1k
+* The control section also steps G1 and G0 through the other gains.
+.csparam vdd_level = {vdd}
+vg1 g1 0 {vdd}
+vg0 g0 0 {vdd}
 rcal cal 0 1k
 raz az 0 1k
 
@@ -63,6 +65,8 @@ rload out 0 20k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 40 10 100meg
 
 let response = mag(v(out) - v(ref))
@@ -75,6 +79,31 @@ if bw > 0
   echo "bw_khz = $&bw_khz"
 end
 echo "gain = $&gain"
+wrdata closed_gain32.txt response
+
+* THE OTHER GAINS
+* Their responses are written for the datasheet, and their bandwidths printed.
+foreach target 4 8 16
+  let select_g1 = 0
+  let select_g0 = 0
+  if $target = 8
+    let select_g0 = vdd_level
+  end
+  if $target = 16
+    let select_g1 = vdd_level
+  end
+  alter vg1 dc = $&select_g1
+  alter vg0 dc = $&select_g0
+  ac dec 40 10 100meg
+  let response = mag(v(out) - v(ref))
+  let gain_here = response[0]
+  let corner_level = gain_here / sqrt(2)
+  meas ac bw_here when response = corner_level fall=1
+  let bw_here_khz = bw_here / 1e3
+  echo "gain{$target} = $&gain_here"
+  echo "bw_gain{$target}_khz = $&bw_here_khz"
+  wrdata closed_gain{$target}.txt response
+end
 .endc
 
 .end

@@ -130,61 +130,36 @@ foreach code 0 4095
 end
 alter vaz dc = $&vdd_level
 
-* FOLLOWER SEARCH
-* The follower's own sign stands in for the comparator, MSB first, to find a
-* code near zero for the mode shift. Every op makes a new plot, so the search
-* runs on variables.
-set code = 0
-set weight = 2048
-foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
-  let trial = $code + $weight
-  set trial = "$&trial"
-  let rest = $trial
-  foreach b 0 1 2 3 4 5 6 7 8 9 10 11
+* AMPLIFIER AT GAIN 32
+* The offset at codes 2048 and 3072, whose follower offsets are above, with the
+* gain from the 1 mV step between two operating points, as in calib. Both codes
+* leave the gain-32 output well inside its swing.
+alter vcal dc = 0
+foreach code 2048 3072
+  let rest = $code
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
     let level = (rest - 2 * floor(rest / 2)) * vdd_level
-    alter vtrim$b dc = $&level
+    alter vtrim$bit dc = $&level
     let rest = floor(rest / 2)
   end
+  alter vstep dc = 0
   destroy all
   op
-  if v(out) - v(ref) <= 0
-    set code = $trial
-  end
-  let half_weight = $weight / 2
-  set weight = "$&half_weight"
+  let rest_out = v(out) - v(ref)
+  set rest_out = "$&rest_out"
+  alter vstep dc = -1m
+  op
+  let gain_$code = (v(out) - v(ref) - $rest_out) / 1m
+  let amplifier_$code = $rest_out / gain_$code
+  print amplifier_$code >> block_points.txt
+  print gain_$code >> block_points.txt
 end
-
-* MODE SHIFT AT THAT CODE
-* The follower offset, then the amplifier's at gain 32 with its gain from the
-* 1 mV step between two operating points, as in calib.
-let rest = $code
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  let level = (rest - 2 * floor(rest / 2)) * vdd_level
-  alter vtrim$bit dc = $&level
-  let rest = floor(rest / 2)
-end
-destroy all
-op
-let shift_code = $code
-let follower_shift = v(out) - v(ref)
-print shift_code >> block_points.txt
-print follower_shift >> block_points.txt
-alter vcal dc = 0
-op
-let rest_out = v(out) - v(ref)
-set rest_out = "$&rest_out"
-alter vstep dc = -1m
-op
-let gain_shift = (v(out) - v(ref) - $rest_out) / 1m
-let amplifier_shift = $rest_out / gain_shift
-print amplifier_shift >> block_points.txt
-print gain_shift >> block_points.txt
 alter vstep dc = 0
 alter vcal dc = $&vdd_level
 
 * COMPARATOR OFFSET
-* Bisection on CIN - REF over +-40 mV, one STROBE edge each, nine steps to
-* 0.16 mV. CMP is 1 when CIN - REF is above the offset. The op-amp waits at its
+* Bisection on CIN - REF over +-24 mV, one STROBE edge each, seven steps to
+* 0.4 mV. CMP is 1 when CIN - REF is above the offset. The op-amp waits at its
 * lower rail in detection, which keeps the steps long. The threshold moves by
 * about 0.3 mV with the op-amp's state and the step limit, through the step
 * control, a fraction of a uV at the input.
@@ -192,9 +167,9 @@ alter vaz dc = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
   alter vtrim$bit dc = 0
 end
-set low = -40e-3
-set high = 40e-3
-repeat 9
+set low = -24e-3
+set high = 24e-3
+repeat 7
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter vcin dc = $middle

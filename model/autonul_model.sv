@@ -23,7 +23,8 @@ module autonul_model (
   real swing_low;       // OUT - REF at the lower rail
   real swing_high;      // OUT - REF at the upper rail
   real vc;              // comparator offset, CMP = 1 when OUT - REF > vc
-  real shift;           // gain-32 offset less follower offset near the final code
+  real shift;           // gain-32 offset less follower offset, at zero follower offset
+  real shift_slope;     // its change with the follower offset
 
   // RESIDUAL OFFSET
   // v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
@@ -48,9 +49,12 @@ module autonul_model (
   endfunction
 
   // OUTPUT AFTER CALIBRATION
-  // The gain-32 amplifier sees the follower's residual plus the mode shift.
+  // The gain-32 amplifier sees the follower's residual plus the mode shift, which
+  // moves with the residual because the two modes hold OUT at different levels.
   function automatic real offset_after(input logic [11:0] code);
-    offset_after = residual(code) + shift;
+    real follower;
+    follower = residual(code);
+    offset_after = follower + shift + shift_slope * follower;
   endfunction
 
   // DETECTION
@@ -108,6 +112,7 @@ module autonul_model (
       else if (name == "swing_high") swing_high = value;
       else if (name == "vc")         vc = value;
       else if (name == "shift")      shift = value;
+      else if (name == "shift_slope") shift_slope = value;
       else if ($sscanf(name, "w%d", bit_index) == 1 && bit_index >= 0 && bit_index < 12)
         w[bit_index] = value;
       else $fatal(1, "autonul_model: unknown parameter %s in %s", name, path);
@@ -115,7 +120,7 @@ module autonul_model (
     end
     if (!$feof(file)) $fatal(1, "autonul_model: unreadable line after %0d parameters in %s", count, path);
     $fclose(file);
-    if (count != 21) $fatal(1, "autonul_model: %0d parameters in %s, 21 expected", count, path);
+    if (count != 22) $fatal(1, "autonul_model: %0d parameters in %s, 22 expected", count, path);
   endtask
 
 endmodule

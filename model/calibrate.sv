@@ -85,7 +85,7 @@ module calibrate;
         model.v0 = start;
         run_once(finished);
         if (!finished) $fatal(1, "calibrate: DONE did not rise for offset %0d", index);
-        $display("run %0d v0_mv %.6f code %0d offset_uv %.4f", index, start * 1.0e3, trim, offset * 1.0e6);
+        $display("run %0d v0_mv %.6f code %0d offset_signed_uv %.4f", index, start * 1.0e3, trim, offset * 1.0e6);
         index++;
       end
       if (!$feof(offsets_file)) $fatal(1, "calibrate: unreadable line after %0d offsets", index);
