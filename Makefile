@@ -40,10 +40,9 @@ flow:
 	flow/run.py
 
 # OFFSET RECORD OF THE MODEL
-# The model bench at tt with its mismatch samples, then 1000 offsets in the model,
+# 1000 offsets in the model, drawn from the mismatch samples of the last whole run,
 # written to doc/record.rst. Outside CI.
 record:
-	signoff sim signoff/autonul.toml model --corner tt
 	python3 -m autonul.record
 
 # CROSSING RUNS

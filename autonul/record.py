@@ -1,9 +1,10 @@
 """The 1000-offset record of the model, written to doc/record.rst.
 
-It reads the model bench's runs of `signoff sim signoff/autonul.toml model --corner tt`
-(the nominal run and its mismatch samples), draws 1000 offsets at code 0 from a normal
-distribution with the samples' mean and spread and a fixed seed, and calibrates each one
-in the model with the nominal run's other parameters.
+It reads the last whole run: the model bench's mismatch samples at the typical corner,
+and the nominal typical run of the model that the agree bench made. It draws 1000
+offsets at code 0 from a normal distribution with the samples' mean and spread and a
+fixed seed, and calibrates each one in the model with the nominal run's other
+parameters.
 """
 
 import argparse
@@ -17,14 +18,14 @@ from pathlib import Path
 from autonul import model
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/autonul.sim.model/spec/model"
+RUNS = ROOT / "build/signoff/autonul/spec"
 OUT = ROOT / "build/record"
 DOC = ROOT / "doc/record.rst"
 
 COUNT = 1000
 SEED = 20261224
 LIMIT_UV = 200.0
-COMMAND = "signoff sim signoff/autonul.toml model --corner tt"
+COMMAND = "signoff run signoff/autonul.toml"
 
 RUN_LINE = re.compile(r"^run (\d+) v0_mv (\S+) code (\d+) offset_signed_uv (\S+)$")
 
@@ -32,7 +33,7 @@ RUN_LINE = re.compile(r"^run (\d+) v0_mv (\S+) code (\d+) offset_signed_uv (\S+)
 def sample_offsets(runs):
     """v0 of every mismatch sample at tt, in volts, from the samples' parameter files."""
     values = []
-    for folder in sorted(runs.glob("tt_sample_*")):
+    for folder in sorted((runs / "model").glob("tt_sample_*")):
         params = folder / "model_parameters.txt"
         if not params.is_file():
             raise model.ModelError(f"{params} is missing; run {COMMAND} first")
@@ -86,8 +87,8 @@ def write_doc(path, nominal, samples, runs, date):
         f"code 0 (v0) from a normal distribution with the mean and standard deviation of the "
         f"{len(samples)} mismatch samples of the model bench at the typical corner, with the "
         f"seed {SEED}. Every other parameter (the weights, the bow, the op-amp's gain and pole, "
-        f"the comparator offset and the mode shift) is the nominal run's. The figures are from "
-        f"the model, fed by block runs on the extracted core.",
+        f"the comparator offset and the mode shift) is the nominal typical run's, from the agree "
+        f"bench. The figures are from the model, fed by block runs on the extracted core.",
         "",
         "The record was made on " + date + " by::",
         "",
@@ -121,7 +122,7 @@ def main():
     parser.add_argument("--doc", type=Path, default=DOC)
     args = parser.parse_args()
     try:
-        nominal_path = RUNS / "tt/model_parameters.txt"
+        nominal_path = RUNS / "agree/tt/model/model_parameters.txt"
         if not nominal_path.is_file():
             raise model.ModelError(f"{nominal_path} is missing; run {COMMAND} first")
         nominal = read_parameters(nominal_path)

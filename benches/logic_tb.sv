@@ -87,8 +87,10 @@ module logic_tb;
     span = model.residual(12'hfff) - model.residual(12'h000);
   endtask
 
+  // The search guarantee holds where code 0 lies at or below the comparator's
+  // threshold and code 4095 at or above it.
   function automatic bit correctable(input real offset);
-    return offset <= 0.0 && offset >= -span;
+    return offset - comparator_term <= 0.0 && offset - comparator_term >= -span;
   endfunction
 
   // DONE TIME

@@ -50,7 +50,7 @@ vtrim11 trim11 0 0
 * COMPARATOR STIMULUS
 * The comparator sees CIN in place of OUT, set from REF, and one STROBE edge.
 vcin cin ref 0
-vstrobe strobe 0 pulse(0 {vdd} 0.3u 1n 1n 5u 10u)
+vstrobe strobe 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 vclk clk 0 0
 vrst rst_n 0 0
 
@@ -158,29 +158,39 @@ alter vstep dc = 0
 alter vcal dc = $&vdd_level
 
 * COMPARATOR OFFSET
-* Bisection on CIN - REF over +-24 mV, one STROBE edge each, seven steps to
-* 0.4 mV. CMP is 1 when CIN - REF is above the offset. The op-amp waits at its
-* lower rail in detection, which keeps the steps long. The threshold moves by
-* about 0.3 mV with the op-amp's state and the step limit, through the step
-* control, a fraction of a uV at the input.
+* Bisection on CIN - REF over +-24 mV, seven STROBE edges to 0.4 mV, in one
+* transient that stops 90 ns after each rising edge, sets CIN for the next edge
+* and resumes, so the circuit is solved once. CMP is 1 when CIN - REF is above
+* the offset. The op-amp waits at its lower rail in detection, which keeps the
+* steps long. The threshold moves by about 0.3 mV with the op-amp's state and
+* the step limit, a fraction of a uV at the input.
 alter vaz dc = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
   alter vtrim$bit dc = 0
 end
 set low = -24e-3
 set high = 24e-3
+set middle = 0
+alter vcin dc = 0
+set next = 190e-9
+destroy all
+stop when time > $next
+tran 10n 1.5u
 repeat 7
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter vcin dc = $middle
-  destroy all
-  tran 10n 0.8u
-  meas tran decided find v(cmp) at=0.7u
-  if decided > half
+  let last = length(v(cmp)) - 1
+  if v(cmp)[last] > half
     set high = $middle
   else
     set low = $middle
   end
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vcin dc = $middle
+  let next_time = $next + 200e-9
+  set next = "$&next_time"
+  delete all
+  stop when time > $next
+  resume
 end
 let comparator = ($low + $high) / 2
 print comparator >> block_points.txt
