@@ -1,6 +1,6 @@
 COSIM := build/cosim
 
-.PHONY: all layout calib flow record crossings test results clean
+.PHONY: all layout calib flow record crossings test results datasheet clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := opamp compmirror ladder collectors
@@ -71,6 +71,12 @@ test: build/sar_cosim.so
 # README RESULTS FROM THE LAST WHOLE RUN
 results:
 	python3 doc/results.py
+
+# DATASHEET FROM THE LAST WHOLE RUN
+# Tables and plots from build/signoff/autonul/spec, the histogram from make record.
+datasheet:
+	python3 doc/datasheet.py
+	python3 doc/plots.py
 
 clean:
 	rm -rf $(COSIM) build/sar_cosim.so build/layout build/flow
