@@ -265,20 +265,20 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, extracted core
    * - Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset)
      - at most 200
-     -
+     - 42.577
      - uV
-     -
-     -
-     -
-     - not run, model
+     - tt sample 19
+     - 0.1689
+     - 42.577
+     - met, model
    * - Model offset after calibration against the whole circuit at the same corner
      - at most 60
-     -
+     - 31.76
      - uV
-     -
-     -
-     -
-     - not run, model against the extracted core
+     - ss_cold
+     - 2.0169
+     - 31.76
+     - met, model against the extracted core
    * - Correction range, half span, input-referred
      - at least 10
      - 19.027
@@ -353,44 +353,44 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - missed, extracted core (stretch)
    * - Failed checks of the self-checking Icarus bench of the calibration state machine against the model
      - at most 0
+     - 0
      -
-     -
-     -
-     -
-     -
-     - not run, logic bench
+     - tt
+     - 0
+     - 0
+     - met, logic bench
    * - Unknown outputs of the calibration state machine after reset in Icarus
      - at most 0
+     - 0
      -
-     -
-     -
-     -
-     -
-     - not run, logic bench
+     - tt
+     - 0
+     - 0
+     - met, logic bench
    * - DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow
      - at most 0
+     - 0
      -
-     -
-     -
-     -
-     -
-     - not run, flow
+     - tt
+     - 0
+     - 0
+     - met, flow
    * - Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate
      - at least 0
-     -
+     - 14997
      - ns
-     -
-     -
-     -
-     - not run, flow
+     - tt
+     - 14997
+     - 14997
+     - met, flow
    * - Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate
      - at least 0
-     -
+     - 0.233
      - ns
-     -
-     -
-     -
-     - not run, flow
+     - tt
+     - 0.233
+     - 0.233
+     - met, flow
    * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit
      - no limit
      - 57.358
@@ -407,6 +407,14 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - 13.269
      - 46.308
      - met, extracted core
+   * - Model offset after calibration against the whole circuit, every mismatch sample at the typical corner
+     - at most 60
+     - 10.418
+     - uV
+     - tt sample 1
+     - 0.6893
+     - 10.418
+     - met, model against the extracted core
 
 .. end characteristics
 
@@ -539,10 +547,10 @@ Offset after trim in uV, signed:
    * - tt
      - model
      - model
-     - not run
-     -
-     -
-     -
+     - none
+     - 30
+     - -42.5773
+     - 5.6832
    * - ss_cold
      - calib
      - extracted core
@@ -550,25 +558,11 @@ Offset after trim in uV, signed:
      - none
      -
      -
-   * - ss_cold
-     - model
-     - model
-     - not run
-     -
-     -
-     -
    * - ff_hot
      - calib
      - extracted core
      - -51.5182
      - none
-     -
-     -
-   * - ff_hot
-     - model
-     - model
-     - not run
-     -
      -
      -
 
@@ -588,123 +582,123 @@ Each mismatch sample at tt:
    * - 1
      - -0.4351
      - -22.5162
-     - not run
+     - -12.0978
    * - 2
      - 0.2277
      - -18.6588
-     - not run
+     - -9.1759
    * - 3
      - -0.2629
      - -13.269
-     - not run
+     - -13.9583
    * - 4
      - -0.6053
      - -16.7704
-     - not run
+     - -7.2096
    * - 5
      - 0.8136
      - -34.0706
-     - not run
+     - -38.383
    * - 6
      - -0.1318
      - -46.3077
-     - not run
+     - -29.5338
    * - 7
      - 1.2536
      - -16.3947
-     - not run
+     - -12.1698
    * - 8
      - -0.3403
      - -22.4536
-     - not run
+     - -29.7611
    * - 9
      - -0.5835
      - not run
-     - not run
+     - -23.6986
    * - 10
      - -0.2109
      - not run
-     - not run
+     - -1.9899
    * - 11
      - -0.4131
      - not run
-     - not run
+     - -9.7799
    * - 12
      - -0.1964
      - not run
-     - not run
+     - -9.9205
    * - 13
      - -1.1677
      - not run
-     - not run
+     - -13.4352
    * - 14
      - -2.1830
      - not run
-     - not run
+     - -22.2586
    * - 15
      - -1.0591
      - not run
-     - not run
+     - -22.9351
    * - 16
      - -1.1099
      - not run
-     - not run
+     - -9.7989
    * - 17
      - 0.4322
      - not run
-     - not run
+     - -8.7868
    * - 18
      - 0.5223
      - not run
-     - not run
+     - -38.4365
    * - 19
      - -0.1408
      - not run
-     - not run
+     - -42.5773
    * - 20
      - -0.2162
      - not run
-     - not run
+     - -13.4641
    * - 21
      - -0.3281
      - not run
-     - not run
+     - -16.6273
    * - 22
      - 0.5960
      - not run
-     - not run
+     - -29.0541
    * - 23
      - -0.4833
      - not run
-     - not run
+     - 1.2297
    * - 24
      - -0.9502
      - not run
-     - not run
+     - -27.9021
    * - 25
      - 0.1438
      - not run
-     - not run
+     - 5.6832
    * - 26
      - 0.0468
      - not run
-     - not run
+     - -9.2231
    * - 27
      - -0.5690
      - not run
-     - not run
+     - -16.3668
    * - 28
      - -0.8952
      - not run
-     - not run
+     - -29.29
    * - 29
      - -0.7822
      - not run
-     - not run
+     - -4.23
    * - 30
      - 0.6874
      - not run
-     - not run
+     - 0.1689
 
 .. end typical_samples
 
@@ -1022,7 +1016,7 @@ Plots
    plate model. OUT - REF is drawn on a scale that is linear within 1 mV and
    logarithmic beyond, and the code is read from TRIM[11:0] at VDD/2. The 1
    mV input step at 1.5 ms measures the gain. Whole circuit on the extracted
-   core, from the run ``signoff sim signoff/autonul.toml calib`` of
+   core, from the whole run ``signoff run signoff/autonul.toml`` of
    2026-12-24.
 
 .. figure:: plot_correction.png
@@ -1030,20 +1024,22 @@ Plots
 
    Correction values near zero at tt, 27 C, as sums of the single-bit
    weights of the trim bench, sorted. The legend gives the largest gap
-   inside the whole correction window. Extracted core, from the run
-   ``signoff sim signoff/autonul.toml trim`` of 2026-12-24.
+   inside the whole correction window. Extracted core, from the whole run
+   ``signoff run signoff/autonul.toml`` of 2026-12-24.
 
 .. figure:: plot_closed_loop.png
    :width: 100%
 
    Closed-loop response at each gain setting at tt, 27 C, into 10 pF
    parallel 20 kOhm, from a differential signal at the Hall plate's sense
-   contacts. Extracted core, from the run ``signoff sim signoff/autonul.toml
-   closed`` of 2026-12-24.
+   contacts. Extracted core, from the whole run ``signoff run
+   signoff/autonul.toml`` of 2026-12-24.
 
-The histogram of the model's offset record is not drawn, because
-doc/plots.py ran with --no-record. ``make record`` writes the record that it
-needs.
+.. figure:: plot_record.png
+   :width: 100%
+
+   Offsets after calibration of the model's 1000-offset record, with the
+   specification's limit. Model, from ``make record`` of 2026-12-24.
 
 .. end plots
 

@@ -7,7 +7,8 @@ logic and fault plan added DR9 to DR12. Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
 the benches named in the last column, run with the opamp, compmirror, ladder
 and collectors extracted from their layouts and the other blocks from their
-schematics, unless the line says otherwise.
+schematics, in the whole run of 2026-12-24 (``signoff run
+signoff/autonul.toml``), unless the line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,11 @@ schematics, unless the line says otherwise.
      - The comparator term of the residual used the DC gain and 2 sigma.
      - low
      - Budget with the 25 us gain and the worst of 30 samples.
-     - not yet: the model bench, which prints the 25 us gain it uses, is not
-       built.
+     - model prints gain_25us, the op-amp's gain 25 us into detection that
+       it uses, and comparator_mv at every corner and mismatch sample. Over
+       the 90 samples of offset_cal_mismatch the gain lies between 1123 and
+       1239 and the comparator offset between -12.9 and 17.8 mV, at most
+       16 uV at the input.
    * - R1
      - No bench holds a 27 C code at other temperatures, and a nominal
        circuit hides the drift because its correction is small.
@@ -100,9 +104,10 @@ schematics, unless the line says otherwise.
      - high
      - The bench checks the code against a bit-by-bit reference search of its
        own and the residual against one search window below zero.
-     - logic_bench on clean RTL (0 failures in 1649 checks over 407
-       offsets, with a search window of 50.5 uV at tt), and the
-       keep_or_clear fault, which gives 820 failures on a patched copy.
+     - logic_bench on clean RTL (0 failures in 1647 checks over 407
+       offsets, with a search window of 50.5 uV at tt), and the planted
+       fault keep_or_clear, which fails logic_bench in the whole run (818
+       failures on a patched copy run by hand).
    * - DR10
      - The plan put the ladder's input source in the array of 10/2.5 units,
        but the circuit's source is two 4/1 fingers that mirror the op-amp's
@@ -120,9 +125,9 @@ schematics, unless the line says otherwise.
      - medium
      - circuits/autonul.spice wires the leaves without including them;
        benches/whole.inc includes the leaves and then the top.
-     - calib and the mismatch row offset_cal_samples run on the extracted
-       core. model_agreement is not built yet, so the command bench itself
-       is not covered.
+     - agree writes the calib deck with the run's netlist first and the
+       project root in place of $ROOT, and model_agreement and agree_samples
+       are met on the extracted core (at most 31.8 uV, at ss_cold).
    * - DR12
      - The trim DAC is not additive: at tt the offset at code 2047 lies
        about 0.96 mV below the sum of its single-bit weights, so a linear
@@ -130,6 +135,14 @@ schematics, unless the line says otherwise.
      - medium
      - trim adds operating points at codes 1023, 2047, 3071 and 3072 and
        prints superposition_uv, the worst difference from the weights' sums.
-       The model's bow fitted from these points is not built yet.
+       The model carries a bow fitted from codes 1023, 2047, 3071, 3072 and
+       4095, its block deck instantiates the leaves in the order of
+       circuits/autonul.spice and measures the comparator inside that
+       netlist.
      - trim prints superposition_uv at every corner; the post script's tests
-       hold a case with a known 500 uV error. model_agreement is not built.
+       hold a case with a known 500 uV error. model_agreement and
+       agree_samples: the model picks the circuit's code at tt, ff_hot and
+       three of four tt samples, one code away at ss_cold and two at tt
+       sample 1, and agree prints v0_difference_uv within 1.7 uV, so the block runs
+       draw the whole circuit's mismatch. The planted fault trimdrive_sense
+       fails offset_cal_mismatch through the weights of the block runs.

@@ -200,3 +200,53 @@ Bias diode vias in the op-amp
   The drain vias of the bias diode ran past the ends of the device strips
   into the gate strap and broke the metal1 spacing. Each via now stays
   inside its strip.
+
+Model
+-----
+
+Block runs read again at every reset
+  The first model deck set the trim code with alterparam and reset, and
+  every reset read the whole netlist and the kit's models again, so one run
+  of the block deck took more than six minutes. The deck now sets its
+  sources with alter and reads the netlist once. The operating points came
+  out the same to the last printed digit (tt sample 1, run by hand).
+
+Mode shift at a saturated code
+  The gain-32 offset was first taken at codes 0 and 4095, where the offset
+  times 32 drives OUT into a rail (a step gain of 2.9 at code 0). The shift
+  is now measured at codes 2048 and 3072, both inside the swing, and taken
+  as a line in the follower offset, because the two modes hold OUT at
+  different levels and the op-amp's finite gain makes the shift move with
+  the residual.
+
+A linear bow of the correction
+  The non-additivity of the trim DAC is not a function of the linear sum
+  alone (codes 1758 and 2176 lie 0.07 mV apart in that sum and 0.49 mV
+  apart in their error), and a square of the sum of the weights fitted it to
+  210 uV rms over 67 codes at tt. With x |x|^0.5 and x |x| terms, fitted from
+  the five multi-bit points alone, the error at codes near the calibrated
+  one (2112 to 2372) stayed within 3.2 uV (`signoff sim` of a scratch trim
+  deck with 67 codes at tt, schematic of that day with the core extracted).
+
+A comparator transient that did not end
+  The comparator offset was first found with a fresh transient for each
+  bisection step. One of those transients, at tt sample 23, ran for 20
+  minutes without finishing, and at a sample with mismatch each step took
+  about 9 s against 1.4 s at the nominal corner. The bisection now runs in
+  one transient that stops 90 ns after each STROBE edge, sets the next input
+  with alter and resumes, so the circuit is solved once: 17 s for the same
+  sample, with the same threshold (2.81 mV).
+
+Block runs outside signoff draw other mismatch
+  A block deck run by hand from a run folder gave another v0 (-25.13 mV
+  against -24.49 mV) than the same deck under signoff. signoff's start-up
+  file sets HSPICE compatibility, which changes the mismatch draws. Hand
+  runs of the block deck are made with signoff's start-up folder in
+  SPICE_USERINIT_DIR.
+
+The end of the correction window in the logic bench
+  With the comparator offset of the model bench (vc = -0.19 mV at tt), the
+  logic bench counted two residual failures at v0 = 0, where code 0 lies
+  above the comparator threshold and every bit is rightly cleared. An offset
+  now counts as inside the window when code 0 lies at or below that
+  threshold and code 4095 at or above it.

@@ -59,8 +59,8 @@ Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, 
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 27.112 | uV | tt | 27.112 | 27.112 | met, extracted core |
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 51.518 | uV | ff_hot | 0.57547 | 51.518 | met, extracted core |
 | Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, extracted core |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 |  | uV |  |  |  | not measured: model not built |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 |  | uV |  |  |  | not measured: model against the extracted core not built |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 42.577 | uV | tt sample 19 | 0.1689 | 42.577 | met, model |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 | 31.76 | uV | ss_cold | 2.0169 | 31.76 | met, model against the extracted core |
 | Correction range, half span, input-referred | at least 10 | 19.027 | mV | ss_cold temp=-40 | 19.027 | 29.966 | met, extracted core |
 | Distance from zero to the nearer end of the correction window, every sample | at least 0 | 15.639 | mV | ss_cold sample 14 | 15.639 | 31.594 | met, extracted core |
 | Largest gap between sorted correction values, input-referred | at most 80 | 54.624 | uV | ff_hot temp=27 | 38.422 | 54.624 | met, extracted core |
@@ -70,13 +70,14 @@ Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, 
 | Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 73.489 | deg | ff_hot gain=4 temp=125 | 73.489 | 90.314 | met, extracted core |
 | Supply current with the clock stopped, after calibration | at most 0.3 | 0.19637 | mA | tt | 0.19637 | 0.19637 | met, extracted core |
 | Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 48.789 | nV/rtHz | ff_hot | 34.497 | 48.789 | missed, extracted core (stretch) |
-| Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 |  |  |  |  |  | not measured: logic bench not built |
-| Unknown outputs of the calibration state machine after reset in Icarus | at most 0 |  |  |  |  |  | not measured: logic bench not built |
-| DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured: flow not built |
-| Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured: flow not built |
-| Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured: flow not built |
+| Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
+| Unknown outputs of the calibration state machine after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
+| DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, flow |
+| Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 14997 | ns | tt | 14997 | 14997 | met, flow |
+| Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 0.233 | ns | tt | 0.233 | 0.233 | met, flow |
 | Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit | no limit | 57.358 | uV | tt sample 1 | 17.811 | 314.05 | measured, extracted core (stretch) |
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 46.308 | uV | tt sample 6 | 13.269 | 46.308 | met, extracted core |
+| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 10.418 | uV | tt sample 1 | 0.6893 | 10.418 | met, model against the extracted core |
 
 <!-- end of results -->
 
@@ -101,8 +102,9 @@ signoff/autonul.limits.toml, which is a locked copy. Only a run whose last line
 is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
-The whole run, `signoff run signoff/autonul.toml -j 8`, took 8 min 47 s of wall
-time on 8 cores (2026-12-24, extracted core). CI also runs signoff/opamp.toml,
+The whole run, `signoff run signoff/autonul.toml -j 8`, took 24 min 24 s of
+wall time on 8 cores (2026-12-24, extracted core), of which the planted faults
+took 11 min 26 s. CI also runs signoff/opamp.toml,
 signoff/compmirror.toml, signoff/ladder.toml and signoff/collectors.toml, which
 check DRC, LVS and one row on each drawn block alone.
 
@@ -145,9 +147,7 @@ checks that the named check fails there.
 | comparator_polarity | signoff/autonul.toml | the comparator's INP and INM swapped in circuits/autonul.spice | offset_cal_tt |
 | mirror_output | signoff/compmirror.toml | one output unit of a compensation mirror drawn onto the other first-stage drain in layout/compmirror.tcl (copy built with `make layout`) | LVS |
 | keep_or_clear | signoff/autonul.toml | the two arms of the decision in rtl/sar_cal.sv exchanged, so that the trial bit is kept when CMP = 1 and cleared when CMP = 0 | logic_bench |
-
-The planted fault on the model is not built yet and is listed in
-signoff/pending.
+| trimdrive_sense | signoff/autonul.toml | bit 8's GA and GB outputs exchanged at the ports of circuits/trimdrive.spice, so that the bit steers the wrong way | offset_cal_mismatch, through the weights that the model takes from its block runs |
 
 ## Calibration
 
@@ -166,6 +166,44 @@ OUT > REF. DONE rises 26 clocks after the first edge, and the code stays on
 TRIM[11:0] as readback. Code 0 gives the most negative correction and 4095 the most
 positive.
 
+## Model
+
+model/autonul_model.sv is a real-number SystemVerilog model of the calibration
+loop around the same rtl/sar_cal.sv. Its parameters come from block runs of the
+extracted core at the corner or mismatch sample in question
+(benches/model_blocks.inc, run by autonul/model.py):
+
+| Parameter | Block run |
+|---|---|
+| v0, w0 to w11 | follower offset at code 0 and at each bit alone |
+| bow_a, bow_b | least-squares bow from codes 1023, 2047, 3071, 3072 and 4095 |
+| a0, p1 | open-loop gain and pole, AC with the loop broken at the inverting input |
+| swing_low, swing_high | OUT - REF at the rails in detection |
+| vc | comparator offset, a bisection of seven STROBE edges in one transient |
+| shift, shift_slope | gain-32 offset less follower offset at codes 2048 and 3072, as a line in the follower offset |
+
+The residual at code c is v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with
+s(c) the sum of the weights of the set bits and g(x) = bow_a x |x|^0.5 +
+bow_b x |x|. The bow keeps the single-bit weights exact and bends the sum of
+several bits. In the detection clock OUT - REF = a0 v(c) (1 - exp(-p1 t)),
+clipped at the swing, and the comparator gives 1 above vc. The offset after
+calibration is v(code) plus the mode shift.
+
+The block deck instantiates the leaves in the order of circuits/autonul.spice,
+so that a mismatch sample draws the same values there as in the whole circuit.
+The agree bench (autonul/agree.py) runs the calib deck with the run's netlist
+first and the model at the same corner or sample, and prints error_uv, the
+difference of their signed offsets, and v0_difference_uv, the whole circuit's
+follower offset at code 0 in the reset clock before the first trial less the
+model's v0.
+
+The 1000-offset record, after a whole run:
+
+    make record
+
+draws v0 from the spread of the model bench's mismatch samples at tt with a
+fixed seed, keeps the nominal typical parameters, and writes doc/record.rst.
+
 ## Logic bench
 
 The logic bench runs rtl/sar_cal.sv inside the real-number model of the loop
@@ -176,7 +214,7 @@ and four values just outside it. Each code must equal that of a reference
 search in the testbench, which takes its decisions from the model's residual,
 gain and comparator offset 25 us into detection and never from CMP. For an
 offset inside the window the residual, less the comparator term, must lie
-within one search window below zero (50.5 uV, which is w0 at tt). DONE must
+within one search window below zero (50.5 uV, which is w0 at tt). An offset is inside the window when code 0 lies at or below the comparator threshold and code 4095 at or above it. DONE must
 rise 26 clocks after the first rising edge after reset release, CAL must stay
 high during the search, and CAL and AZ must stay low for six clocks after
 DONE. Five more runs assert reset in the middle of a search, from the
@@ -192,16 +230,18 @@ before release, just after release and just before the next rising edge.
 
 | Figure | Clean RTL | keep_or_clear applied | Limit |
 |---|---|---|---|
-| failures | 0 | 820 | at most 0 |
+| failures | 0 | 818 | at most 0 |
 | unknown_outputs | 0 | 0 | at most 0 |
-| checks | 1649 | 1649 | |
+| checks | 1647 | 1647 | |
 | offsets | 407 | 407 | |
 
 Both columns were printed on 2026-12-24. The clean column is from the command
 above. The fault column is from `python3 -m autonul.logic` on a copy of the
 project with tests/faults/keep_or_clear.patch applied, where every code and
-residual check failed. `signoff run --only faults` was not run, because it
-also repeats the comparator_polarity fault on the whole circuit.
+residual check failed; the whole signoff run applies the same patch as the
+planted fault keep_or_clear. The phase of STROBE within the detection clock is
+not checked here, because the model's decision depends only on the sign of the
+residual; the calib bench's strobe_margin_us covers it on the transistors.
 
 ## Calibration logic flow
 
@@ -236,3 +276,5 @@ thread.
 - doc/design_review.rst: the review table and the bench that covers each case.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/crossings.rst: the crossing runs, with their command and what each printed.
+- doc/datasheet.rst: the datasheet, its tables written by doc/datasheet.py from the last whole run and its plots by doc/plots.py (`make datasheet`).
+- doc/record.rst: the model's 1000-offset record (`make record`).
