@@ -31,7 +31,6 @@ echo "start_offset_uv = $&start_offset_uv"
 """
 
 INCLUDE = re.compile(r"^\s*\.include\s", re.IGNORECASE)
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class AgreeError(RuntimeError):
@@ -62,18 +61,6 @@ def whole_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise AgreeError(f"unreadable figure line {line!r}") from None
-    return found
-
-
 def run_whole(run_dir, header, netlist):
     if not COSIM.is_file():
         raise AgreeError(f"{COSIM} is missing; run make first")
@@ -87,7 +74,10 @@ def run_whole(run_dir, header, netlist):
         raise AgreeError(f"ngspice failed on the whole circuit (exit {result.returncode}), see {run_dir}/whole.log")
     if re.search(r"^Error|error on line", log, re.IGNORECASE | re.MULTILINE):
         raise AgreeError(f"ngspice reported an error on the whole circuit, see {run_dir}/whole.log")
-    found = figures_of(log)
+    try:
+        found = model.figures_in(log, "the whole circuit")
+    except model.ModelError as error:
+        raise AgreeError(str(error)) from None
     missing = [name for name in ("offset_signed_uv", "code", "start_offset_uv", "done_ms")
                if name not in found]
     if missing:

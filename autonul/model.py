@@ -167,6 +167,27 @@ def write_parameters(path, params):
     path.write_text("".join(f"{name} {params[name]:.12e}\n" for name in PARAMETERS))
 
 
+def read_parameters(path):
+    """A parameter file that write_parameters wrote, with every parameter exactly once."""
+    params = {}
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    for line in lines:
+        fields = line.split()
+        try:
+            name, value = fields[0], float(fields[1])
+        except (IndexError, ValueError):
+            raise ModelError(f"{path}: unreadable line {line!r}") from None
+        if len(fields) != 2 or name in params:
+            raise ModelError(f"{path}: unreadable line {line!r}")
+        params[name] = value
+    if set(params) != set(PARAMETERS):
+        raise ModelError(f"{path} does not hold the model's parameters")
+    return params
+
+
 # MODEL IN ICARUS
 
 def compile_model(run_dir):
@@ -189,12 +210,21 @@ def run_model(image, params_path, offsets_path=None):
     return output
 
 
-def model_figures(output):
+def figures_in(output, source):
+    """The 'name = number' lines of a simulator's output, as floats."""
     figures = {}
     for line in output.splitlines():
         match = POINT.match(line.strip())
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{source}: unreadable figure line {line.strip()!r}") from None
+    return figures
+
+
+def model_figures(output):
+    figures = figures_in(output, "the model")
     wanted = ("code", "done_ms", "residual_uv", "offset_signed_uv", "offset_uv", "gain_25us")
     missing = [name for name in wanted if name not in figures]
     if missing:

@@ -37,20 +37,10 @@ def sample_offsets(runs):
         params = folder / "model_parameters.txt"
         if not params.is_file():
             raise model.ModelError(f"{params} is missing; run {COMMAND} first")
-        values.append(read_parameters(params)["v0"])
+        values.append(model.read_parameters(params)["v0"])
     if len(values) < 2:
         raise model.ModelError(f"fewer than two mismatch samples in {runs}; run {COMMAND} first")
     return values
-
-
-def read_parameters(path):
-    params = {}
-    for line in path.read_text().splitlines():
-        name, value = line.split()
-        params[name] = float(value)
-    if set(params) != set(model.PARAMETERS):
-        raise model.ModelError(f"{path} does not hold the model's parameters")
-    return params
 
 
 def read_runs(output, count):
@@ -125,7 +115,7 @@ def main():
         nominal_path = RUNS / "agree/tt/model/model_parameters.txt"
         if not nominal_path.is_file():
             raise model.ModelError(f"{nominal_path} is missing; run {COMMAND} first")
-        nominal = read_parameters(nominal_path)
+        nominal = model.read_parameters(nominal_path)
         samples = sample_offsets(RUNS)
         mean, spread = statistics.fmean(samples), statistics.stdev(samples)
         draw = random.Random(SEED)
