@@ -32,8 +32,9 @@ build/layout/%.gds: layout/%.tcl
 	test -f $@
 
 # CALIBRATION AT THE TYPICAL CORNER
-calib: build/sar_cosim.so
-	signoff sim signoff/autonul.toml calib --corner tt
+# The nominal circuit alone, on one thread, with the drawn blocks extracted.
+calib: all
+	python3 -m autonul.cputime signoff sim signoff/autonul.toml calib --corner tt --samples 0 -j 1
 
 # CALIBRATION LOGIC FLOW
 flow:
@@ -60,7 +61,7 @@ crossings: all
 	done
 
 # TESTS
-test: build/sar_cosim.so
+test: all
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -92,16 +92,21 @@ def main():
         model_dir = run_dir / "model"
         model_dir.mkdir(exist_ok=True)
         predicted, params = model.calibrate(model_dir, header, netlist)
+        circuit_code = round(circuit["code"])
+        same_code = model.offset_at_code(model_dir, circuit_code)
     except (AgreeError, model.ModelError) as error:
         sys.exit(f"agree: {error}")
     error_uv = abs(predicted["offset_signed_uv"] - circuit["offset_signed_uv"])
     print(f"error_uv = {error_uv:.6g}")
+    print(f"same_code_uv = {same_code * 1e6 - circuit['offset_signed_uv']:.6g}")
+    print(f"v0_difference_uv = {circuit['start_offset_uv'] - params['v0'] * 1e6:.6g}")
+    print(f"code_difference = {predicted['code'] - circuit_code:.0f}")
     print(f"circuit_offset_signed_uv = {circuit['offset_signed_uv']:.6g}")
     print(f"model_offset_signed_uv = {predicted['offset_signed_uv']:.6g}")
-    print(f"circuit_code = {circuit['code']:.0f}")
+    print(f"circuit_code = {circuit_code}")
     print(f"model_code = {predicted['code']:.0f}")
-    print(f"v0_difference_uv = {circuit['start_offset_uv'] - params['v0'] * 1e6:.6g}")
     print(f"circuit_done_ms = {circuit['done_ms']:.6g}")
+    print(f"cpu_s = {model.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

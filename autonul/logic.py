@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -92,6 +93,8 @@ def main():
         print(line, file=sys.stderr)
     for name in ORDER:
         print(f"{name} = {figures[name]}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

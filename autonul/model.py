@@ -8,22 +8,28 @@ model sees the extracted core and the sample's mismatch.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from autonul.trimgap import BITS, FULL
+from autonul.trimgap import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches/model_blocks.inc"
 SOURCES = (ROOT / "model/calibrate.sv", ROOT / "model/autonul_model.sv", ROOT / "rtl/sar_cal.sv")
 
+TOP = BITS - 1
+TOP_CODE = 1 << TOP
 SINGLE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
-BOW_CODES = (1023, 2047, 3071, 3072, FULL)
+UPPER_CODES = tuple(TOP_CODE + (1 << bit) for bit in range(TOP))
+BOW_CODES = (1023, 1536, 2047)
+CHECK_CODES = (2211, 2688)
 SHIFT_CODES = (2048, 3072)
+FOLLOWER_CODES = SINGLE_CODES + UPPER_CODES + BOW_CODES + CHECK_CODES
 OTHER_POINTS = ("a0", "p1", "rail_0", "rail_4095", "amplifier_2048", "gain_2048",
                 "amplifier_3072", "gain_3072", "comparator")
-PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS))
+PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS)) + tuple(f"u{bit}" for bit in range(TOP))
               + ("bow_a", "bow_b", "a0", "p1", "swing_low", "swing_high", "vc", "shift",
                  "shift_slope"))
 
@@ -71,7 +77,7 @@ def read_points(path):
         if name in points:
             raise ModelError(f"{path}: {name} appears twice")
         points[name] = value
-    wanted = ([f"follower_{code}" for code in SINGLE_CODES + BOW_CODES] + list(OTHER_POINTS))
+    wanted = [f"follower_{code}" for code in FOLLOWER_CODES] + list(OTHER_POINTS)
     missing = [name for name in wanted if name not in points]
     if missing:
         raise ModelError(f"{path}: missing {', '.join(missing)}")
@@ -131,13 +137,14 @@ def fit_bow(v0, weights, offsets):
 
 
 def parameters(points):
-    """Model parameters of one corner or sample from its block runs."""
-    offsets = {code: points[f"follower_{code}"] for code in SINGLE_CODES + BOW_CODES}
+    """Model parameters of one corner or sample from its block runs, and the bow's fit error."""
+    offsets = {code: points[f"follower_{code}"] for code in FOLLOWER_CODES}
     v0 = offsets[0]
     weights = [offsets[1 << bit] - v0 for bit in range(BITS)]
     bow_a, bow_b, fit_error = fit_bow(v0, weights, offsets)
     params = {"v0": v0}
     params.update({f"w{bit}": weight for bit, weight in enumerate(weights)})
+    params.update({f"u{bit}": offsets[TOP_CODE + (1 << bit)] - offsets[TOP_CODE] for bit in range(TOP)})
     params.update({
         "bow_a": bow_a,
         "bow_b": bow_b,
@@ -199,10 +206,12 @@ def compile_model(run_dir):
     return image
 
 
-def run_model(image, params_path, offsets_path=None):
+def run_model(image, params_path, offsets_path=None, code=None):
     command = ["vvp", "-n", str(image), f"+params={params_path}"]
     if offsets_path is not None:
         command.append(f"+offsets={offsets_path}")
+    if code is not None:
+        command.append(f"+code={code}")
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
@@ -232,6 +241,33 @@ def model_figures(output):
     return figures
 
 
+def at_code(run_dir, code):
+    """The model's follower residual and offset after calibration at a given code, in volts."""
+    output = run_model(run_dir / "calibrate.vvp", run_dir / "model_parameters.txt", code=code)
+    figures = figures_in(output, "the model")
+    missing = [name for name in ("fixed_residual_uv", "fixed_offset_signed_uv") if name not in figures]
+    if figures.get("fixed_code") != code or missing:
+        raise ModelError(f"the model printed nothing at code {code}:\n{output}")
+    return figures["fixed_residual_uv"] * 1e-6, figures["fixed_offset_signed_uv"] * 1e-6
+
+
+def offset_at_code(run_dir, code):
+    """The model's offset after calibration at a code that another run chose, in volts."""
+    return at_code(run_dir, code)[1]
+
+
+def check_error(run_dir, points):
+    """Worst difference between the model and the block runs at the check codes, in volts."""
+    return max(abs(at_code(run_dir, code)[0] - points[f"follower_{code}"]) for code in CHECK_CODES)
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator run that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def calibrate(run_dir, header, netlist):
     """Block runs, parameters and one model calibration; all figures of the model bench."""
     points = run_blocks(run_dir, header, netlist)
@@ -239,9 +275,12 @@ def calibrate(run_dir, header, netlist):
     params_path = run_dir / "model_parameters.txt"
     write_parameters(params_path, params)
     figures = model_figures(run_model(compile_model(run_dir), params_path))
+    check = check_error(run_dir, points)
     figures.update({
         "v0_mv": params["v0"] * 1e3,
         "bow_fit_uv": fit_error * 1e6,
+        "check_uv": check * 1e6,
+        "check_ratio": check / abs(params["w0"]),
         "comparator_mv": params["vc"] * 1e3,
         "a0": params["a0"],
         "pole_hz": params["p1"] / (2 * math.pi),
@@ -267,9 +306,10 @@ def main():
     except ModelError as error:
         sys.exit(f"model: {error}")
     for name in ("offset_uv", "offset_signed_uv", "code", "residual_uv", "gain_25us", "done_ms",
-                 "v0_mv", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv", "shift_slope",
-                 "gain32"):
+                 "v0_mv", "check_uv", "check_ratio", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv",
+                 "shift_slope", "gain32"):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from autonul.runtime import ElapsedError, folder_seconds
+
 DATA_FILE = "noise_parts.raw"
 NETLIST_FILE = "cells.spice"
 FREQUENCY = 10e3
@@ -189,10 +191,12 @@ def main():
     try:
         result = contributors(read_raw(Path(folder) / DATA_FILE),
                               opamp_devices(Path(folder) / NETLIST_FILE))
-    except NoiseDataError as error:
+        seconds = folder_seconds(folder)
+    except (NoiseDataError, ElapsedError) as error:
         sys.exit(f"noiseparts: {error}")
     for group, value in result.items():
         print(f"{group}_nv = {value * 1e9:.3f}")
+    print(f"run_s = {seconds:.2f}")
 
 
 if __name__ == "__main__":

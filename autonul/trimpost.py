@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from autonul.runtime import ElapsedError, folder_seconds
 from autonul.trimgap import TrimDataError, figures, read_points
 
 DATA_FILE = "trim_points.txt"
@@ -15,7 +16,8 @@ def main():
         sys.exit("trimpost: SIGNOFF_DIR is not set")
     try:
         result = figures(read_points(Path(folder) / DATA_FILE))
-    except (TrimDataError, ValueError) as error:
+        seconds = folder_seconds(folder)
+    except (TrimDataError, ElapsedError, ValueError) as error:
         sys.exit(f"trimpost: {error}")
 
     print(f"range_mv = {result['range'] * 1e3:.4f}")
@@ -23,6 +25,7 @@ def main():
     print(f"untrimmed_mv = {result['untrimmed'] * 1e3:.4f}")
     print(f"gap_uv = {result['gap'] * 1e6:.3f}")
     print(f"superposition_uv = {result['superposition'] * 1e6:.2f}")
+    print(f"run_s = {seconds:.2f}")
 
 
 if __name__ == "__main__":

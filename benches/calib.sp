@@ -67,6 +67,9 @@ let strobe_q_ns = worst_delay * 1e9
 let strobe_margin_us = margin * 1e6
 echo "strobe_q_ns = $&strobe_q_ns"
 echo "strobe_margin_us = $&strobe_margin_us"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

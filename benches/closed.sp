@@ -78,7 +78,7 @@ if bw > 0
   let bw_khz = bw / 1e3
   echo "bw_khz = $&bw_khz"
 end
-echo "gain = $&gain"
+echo "gain32 = $&gain"
 wrdata closed_gain32.txt response
 
 * THE OTHER GAINS
@@ -104,6 +104,9 @@ foreach target 4 8 16
   echo "bw_gain{$target}_khz = $&bw_here_khz"
   wrdata closed_gain{$target}.txt response
 end
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -18,11 +18,10 @@ foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   set trial = "$&trial"
   let rest = $trial
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = rest - 2 * floor(rest / 2)
-    alterparam t$b = $&level
+    let level = (rest - 2 * floor(rest / 2)) * vdd_level
+    alter vtrim$b dc = $&level
     let rest = floor(rest / 2)
   end
-  reset
   op
   if v(out) - v(ref) <= 0
     set code = $trial
@@ -34,11 +33,10 @@ end
 * HOLD THE CODE
 let rest = $code
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11
-  let level = rest - 2 * floor(rest / 2)
-  alterparam t$b = $&level
+  let level = (rest - 2 * floor(rest / 2)) * vdd_level
+  alter vtrim$b dc = $&level
   let rest = floor(rest / 2)
 end
-reset
 op
 let offset = v(out) - v(ref)
 set offset_27 = "$&offset"
@@ -60,6 +58,9 @@ echo "cal_offset_uv = $&cal_offset_uv"
 echo "drift_cold_uv = $&drift_cold_uv"
 echo "drift_hot_uv = $&drift_hot_uv"
 echo "drift_uv = $&drift_uv"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -127,6 +127,9 @@ if ugfz > 0
   let pm_az_deg = 180 + phasez_u
   echo "pm_az_deg = $&pm_az_deg"
 end
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -6,6 +6,9 @@ module logic_tb;
   localparam real     STROBE_SECONDS = 25.0e-6;
   localparam int      DONE_CLOCKS = 26;
   localparam int      AFTER_CLOCKS = 6;    // clocks watched after DONE
+  localparam int      HALVES = 2 * (DONE_CLOCKS + AFTER_CLOCKS);
+  localparam int      PHASE_CHECKS = 2 * 12 + 1;
+  localparam realtime RESOLUTION = 0.001;  // ns, as the time precision
   localparam int      SPREAD = 400;        // offsets spread over the correction window
   localparam real     GOLDEN = 0.6180339887498949;
 
@@ -98,6 +101,88 @@ module logic_tb;
 
   always @(posedge done) done_at = $realtime;
 
+  // AZ AND STROBE EDGES
+  // Recorded from reset release to the end of the watch after DONE.
+  bit      recording = 1'b0;
+  realtime az_falls[$], az_rises[$], strobe_rises[$];
+  logic    az_seen [HALVES];     // AZ in the middle of each clock phase
+
+  always @(negedge az)     if (recording) az_falls.push_back($realtime);
+  always @(posedge az)     if (recording) az_rises.push_back($realtime);
+  always @(posedge strobe) if (recording) strobe_rises.push_back($realtime);
+
+  int az_checks = 0;
+  int strobe_checks = 0;
+  int strobe_outside_checks = 0;
+
+  // PHASES OF EACH BIT
+  // Bit 11 takes the third and fourth clocks after the first edge, and each
+  // later bit the next two. An edge at the end of the watch can fall on either
+  // side of the recording's end, so edges from then on are not counted.
+  task automatic check_phases(input real offset, input realtime first_edge, input realtime watch_end);
+    realtime reset_start, detection_start, detection_end, rise_at, fall_at;
+    int clock, at_edge, stray, strobes, outside;
+    bit levels;
+
+    for (int bit_index = 11; bit_index >= 0; bit_index--) begin
+      clock = 2 + 2 * (11 - bit_index);
+      reset_start = first_edge + clock * PERIOD;
+      detection_start = reset_start + PERIOD;
+      detection_end = detection_start + PERIOD;
+
+      // AZ
+      levels = az_seen[2 * clock] === 1'b1 && az_seen[2 * clock + 1] === 1'b1
+               && az_seen[2 * clock + 2] === 1'b0 && az_seen[2 * clock + 3] === 1'b0;
+      at_edge = 0;
+      stray = 0;
+      foreach (az_falls[i])
+        if (az_falls[i] > reset_start && az_falls[i] < detection_end) begin
+          if (az_falls[i] == detection_start) at_edge++;
+          else stray++;
+        end
+      foreach (az_rises[i])
+        if (az_rises[i] > reset_start && az_rises[i] < detection_end) stray++;
+      az_checks++;
+      check("az", levels && at_edge == 1 && stray == 0, offset,
+            $sformatf("bit %0d: AZ %b%b in the reset clock, %b%b in detection, %0d falls at the detection edge, %0d other edges",
+                      bit_index, az_seen[2 * clock], az_seen[2 * clock + 1], az_seen[2 * clock + 2],
+                      az_seen[2 * clock + 3], at_edge, stray));
+
+      // STROBE
+      strobes = 0;
+      rise_at = -1.0;
+      foreach (strobe_rises[i])
+        if (strobe_rises[i] >= reset_start && strobe_rises[i] < detection_end) begin
+          strobes++;
+          rise_at = strobe_rises[i];
+        end
+      fall_at = -1.0;
+      foreach (az_falls[i])
+        if (rise_at >= 0.0 && az_falls[i] <= rise_at) fall_at = az_falls[i];
+      strobe_checks++;
+      if (strobes != 1)
+        check("strobe", 1'b0, offset, $sformatf("bit %0d: %0d STROBE rises in its two clocks", bit_index, strobes));
+      else if (fall_at < 0.0)
+        check("strobe", 1'b0, offset, $sformatf("bit %0d: STROBE rises %.3f us after the reset clock starts, with no AZ fall before it",
+                                                bit_index, (rise_at - reset_start) * 1.0e-3));
+      else
+        check("strobe", rise_at >= detection_start
+                        && rise_at - fall_at > STROBE_SECONDS * 1.0e9 - RESOLUTION / 2
+                        && rise_at - fall_at < STROBE_SECONDS * 1.0e9 + RESOLUTION / 2, offset,
+              $sformatf("bit %0d: STROBE rises %.3f us after AZ falls and %.3f us into the detection clock",
+                        bit_index, (rise_at - fall_at) * 1.0e-3, (rise_at - detection_start) * 1.0e-3));
+    end
+
+    // STROBE outside the bits' clocks
+    outside = 0;
+    foreach (strobe_rises[i])
+      if (strobe_rises[i] < first_edge + 2 * PERIOD
+          || (strobe_rises[i] >= first_edge + DONE_CLOCKS * PERIOD && strobe_rises[i] < watch_end))
+        outside++;
+    strobe_outside_checks++;
+    check("strobe_outside", outside == 0, offset, $sformatf("%0d STROBE rises outside the bits' clocks", outside));
+  endtask
+
   // ONE CALIBRATION
   // Reset is held over one rising edge and released 35 us after it. The modes are
   // sampled in the middle of each clock phase, clear of the edges.
@@ -114,14 +199,19 @@ module logic_tb;
     @(posedge clk);
     #(0.7 * PERIOD);
     done_at = -1.0;
+    az_falls.delete();
+    az_rises.delete();
+    strobe_rises.delete();
+    recording = 1'b1;
     rst_n = 1'b1;
     @(posedge clk);
     first_edge = $realtime;
 
     search_errors = 0;
     after_errors = 0;
-    for (int half = 0; half < 2 * (DONE_CLOCKS + AFTER_CLOCKS); half++) begin
+    for (int half = 0; half < HALVES; half++) begin
       #(PERIOD / 4);
+      az_seen[half] = az;
       if (half < 2 * DONE_CLOCKS) begin
         if (cal !== 1'b1 || done !== 1'b0) search_errors++;
       end else begin
@@ -129,6 +219,7 @@ module logic_tb;
       end
       #(PERIOD / 4);
     end
+    recording = 1'b0;
 
     check(code_check, trim === expected, offset, $sformatf("code %0d, reference %0d", trim, expected));
 
@@ -144,6 +235,8 @@ module logic_tb;
 
     check("modes", search_errors == 0 && after_errors == 0, offset,
           $sformatf("%0d bad samples in the search, %0d after DONE", search_errors, after_errors));
+
+    check_phases(offset, first_edge, first_edge + HALVES * PERIOD / 2);
   endtask
 
   // RESET IN THE MIDDLE OF A SEARCH
@@ -208,14 +301,14 @@ module logic_tb;
     list_offsets();
 
     expected_checks = 0;
-    foreach (offsets[index]) expected_checks += correctable(offsets[index]) ? 4 : 3;
+    foreach (offsets[index]) expected_checks += (correctable(offsets[index]) ? 4 : 3) + PHASE_CHECKS;
 
     foreach (offsets[index]) calibrate_once(offsets[index], "code");
 
     for (int index = 0; index < INTERRUPTS; index++) begin
       first = offsets[3 + 37 * index];
       second = offsets[3 + 37 * index + 200];
-      expected_checks += correctable(second) ? 5 : 4;
+      expected_checks += (correctable(second) ? 5 : 4) + PHASE_CHECKS;
       interrupt(first, second, stop_clock[index], stop_phase[index]);
     end
 
@@ -227,6 +320,9 @@ module logic_tb;
     $display("window_linear_uv = %.4f", window_linear * 1.0e6);
     $display("window_bowed_uv = %.4f", window_bowed * 1.0e6);
     $display("comparator_uv = %.6f", comparator_term * 1.0e6);
+    $display("az_checks = %0d", az_checks);
+    $display("strobe_checks = %0d", strobe_checks);
+    $display("strobe_outside_checks = %0d", strobe_outside_checks);
     $display("offsets = %0d", offsets.size());
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -94,6 +94,9 @@ if crossover > 0
 end
 let loop_dc_db = loop_db[0]
 echo "loop_dc_db = $&loop_dc_db"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -5,7 +5,8 @@
 * before them draws mismatch. The decks that include this file put the run's
 * header and netlist first.
 
-.option reltol=1e-4
+* KLU as in the whole-circuit decks, reltol as for the comparator there
+.option reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCES
 .csparam half = {vdd/2}
@@ -85,8 +86,10 @@ set numdgt=12
 echo "" > block_points.txt
 
 * FOLLOWER AT THE TRIM POINTS
-* Code 0, each bit alone and all ones give v0 and the weights, the others the bow.
-foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
+* Code 0 and each bit alone give v0 and the weights, 2048 with each lower bit the
+* weights on top of bit 11, and 1023, 1536 and 2047 the bow below 2048. The model
+* is not built from 2211 and 2688, which check it near the calibrated codes.
+foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 2049 2050 2052 2056 2064 2080 2112 2176 2304 2560 3072 1023 1536 2047 2211 2688
   let rest = $code
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
     let level = (rest - 2 * floor(rest / 2)) * vdd_level

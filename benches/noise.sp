@@ -79,6 +79,9 @@ let gain = onoise_spectrum[point] / inoise_spectrum[point]
 let vn_nv = inoise_spectrum[point] * 1e9
 echo "vn_nv = $&vn_nv"
 echo "noise_gain = $&gain"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

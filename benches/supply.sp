@@ -14,6 +14,9 @@ meas tran t_done when v(done)=half rise=1
 meas tran idd_avg avg i(vdd) from=1.55m to=1.65m
 let idd_ma = -idd_avg * 1e3
 echo "idd_ma = $&idd_ma"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

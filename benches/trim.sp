@@ -6,10 +6,10 @@ Autonul trim DAC, op-amp offset at the trim points as a follower through the res
 set num_threads=1
 set numdgt=12
 
-* One operating point per trim point. Offsets go to trim_points.txt through print,
-* which keeps 12 digits where echo keeps 6. The previous plot is destroyed first,
-* so that an operating point that fails leaves its line out instead of repeating
-* the last one.
+* One operating point per trim point, with the bits set by alter on their sources.
+* Offsets go to trim_points.txt through print, which keeps 12 digits where echo
+* keeps 6. The previous plot is destroyed first, so that an operating point that
+* fails leaves its line out instead of repeating the last one.
 echo "" > trim_points.txt
 * code 0, each bit alone and all ones give the weights. The multi-bit codes after
 * them show how far the DAC is from the sum of its weights.
@@ -17,11 +17,10 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
   destroy all
   let rest = $code
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = rest - 2 * floor(rest / 2)
-    alterparam t$bit = $&level
+    let level = (rest - 2 * floor(rest / 2)) * vdd_level
+    alter vtrim$bit dc = $&level
     let rest = floor(rest / 2)
   end
-  reset
   op
   let offset_$code = v(out) - v(ref)
   print offset_$code >> trim_points.txt
@@ -38,6 +37,9 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
     echo "mirror_vsd_min_code{$code}_v = $&mirror_vsd_min"
   end
 end
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

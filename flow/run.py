@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -112,3 +113,5 @@ for corner in corners:
 print(f"violations = {drc + antennas}")
 print(f"setup_slack_ns = {min(setup):.4f}")
 print(f"hold_slack_ns = {min(hold):.4f}")
+children = resource.getrusage(resource.RUSAGE_CHILDREN)
+print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")

@@ -16,6 +16,7 @@ module autonul_model (
   // Offsets are input-referred, in volts, from the block runs of the same netlist.
   real v0;              // follower offset at code 0
   real w [0:11];        // follower offset at code 2^i less v0
+  real u [0:10];        // follower offset at code 2048 + 2^i less that at 2048
   real bow_a;           // bow of the correction, V^-0.5
   real bow_b;           // bow of the correction, V^-1
   real a0;              // open-loop DC gain
@@ -27,9 +28,13 @@ module autonul_model (
   real shift_slope;     // its change with the follower offset
 
   // RESIDUAL OFFSET
+  // A bit's step depends on what the collectors already carry. From code 0 each
+  // bit alone moves the offset by w_i, but once bit 11 loads LA a lower bit moves
+  // it by u_i, which differs by up to 20% at the small bits and adds up within a
+  // few uV. Codes with bit 11 therefore sum u_i on top of code 2048. Below 2048
   // v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
-  // weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|. The weights
-  // stay exact at their own codes, and g bends the sum of several bits.
+  // weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|, which keeps
+  // the single-bit weights exact and bends the sum of several bits.
   function automatic real bend(input real x);
     real size;
     size = x < 0.0 ? -x : x;
@@ -40,12 +45,18 @@ module autonul_model (
     real sum, single;
     sum = 0.0;
     single = 0.0;
-    for (int bit_index = 0; bit_index < 12; bit_index++)
-      if (code[bit_index]) begin
-        sum += w[bit_index];
-        single += bend(w[bit_index]);
-      end
-    residual = v0 + sum + bend(sum) - single;
+    if (code[11]) begin
+      for (int bit_index = 0; bit_index < 11; bit_index++)
+        if (code[bit_index]) sum += u[bit_index];
+      residual = v0 + w[11] + sum;
+    end else begin
+      for (int bit_index = 0; bit_index < 11; bit_index++)
+        if (code[bit_index]) begin
+          sum += w[bit_index];
+          single += bend(w[bit_index]);
+        end
+      residual = v0 + sum + bend(sum) - single;
+    end
   endfunction
 
   // OUTPUT AFTER CALIBRATION
@@ -72,12 +83,25 @@ module autonul_model (
     gain_at = a0 * (1.0 - $exp(-p1 * seconds));
   endfunction
 
-  realtime detect_start;
+  // COMPARATOR
+  // OUT - REF ramps only in detection (CAL high, AZ low), timed from the fall of AZ,
+  // and rests at v(c) in the reset follower. The comparator is unused with CAL low,
+  // so v(c) stands in for the amplifier's output there too. The decision waits #0,
+  // which Icarus runs in the inactive region after every active event of the time
+  // step, so an AZ change from the same clock edge as STROBE is seen first.
+  realtime detect_start;   // last fall of AZ
+  real     compared;       // OUT - REF at the last STROBE
 
   always @(negedge az) detect_start = $realtime;
 
-  always @(posedge strobe)
-    cmp <= detected(trim, ($realtime - detect_start) * 1.0e-9) > vc;
+  always @(posedge strobe) begin
+    #0;
+    if (cal === 1'b1 && az === 1'b0)
+      compared = detected(trim, ($realtime - detect_start) * 1.0e-9);
+    else
+      compared = residual(trim);
+    cmp <= compared > vc;
+  end
 
   initial cmp = 1'b0;
 
@@ -94,7 +118,7 @@ module autonul_model (
   );
 
   // PARAMETER FILE
-  // One "name value" pair a line, the names as above, with w0 to w11 for the weights.
+  // One "name value" pair a line, the names as above, with w0 to w11 and u0 to u10 for the weights.
   task automatic load(input string path);
     int file, count, bit_index;
     string name;
@@ -115,12 +139,14 @@ module autonul_model (
       else if (name == "shift_slope") shift_slope = value;
       else if ($sscanf(name, "w%d", bit_index) == 1 && bit_index >= 0 && bit_index < 12)
         w[bit_index] = value;
+      else if ($sscanf(name, "u%d", bit_index) == 1 && bit_index >= 0 && bit_index < 11)
+        u[bit_index] = value;
       else $fatal(1, "autonul_model: unknown parameter %s in %s", name, path);
       count++;
     end
     if (!$feof(file)) $fatal(1, "autonul_model: unreadable line after %0d parameters in %s", count, path);
     $fclose(file);
-    if (count != 22) $fatal(1, "autonul_model: %0d parameters in %s, 22 expected", count, path);
+    if (count != 33) $fatal(1, "autonul_model: %0d parameters in %s, 33 expected", count, path);
   endtask
 
 endmodule

@@ -62,10 +62,22 @@ module calibrate;
   int    offsets_file, index;
   real   start;
   bit    finished;
+  int    fixed_code;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "calibrate: no +params=FILE");
     model.load(params);
+
+    // OFFSET AT A GIVEN CODE
+    // No calibration; the code is one that another run chose.
+    if ($value$plusargs("code=%d", fixed_code)) begin
+      if (fixed_code < 0 || fixed_code > 4095) $fatal(1, "calibrate: code %0d is outside 0 to 4095", fixed_code);
+      offset = model.offset_after(fixed_code[11:0]);
+      $display("fixed_code = %0d", fixed_code);
+      $display("fixed_residual_uv = %.4f", model.residual(fixed_code[11:0]) * 1.0e6);
+      $display("fixed_offset_signed_uv = %.4f", offset * 1.0e6);
+      $finish;
+    end
 
     if (!$value$plusargs("offsets=%s", offsets_path)) begin
       run_once(finished);

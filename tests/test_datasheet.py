@@ -156,3 +156,21 @@ def test_run_at_an_unknown_corner_fails(whole_run):
     (whole_run / "calib/tt_sample_2").rename(whole_run / "calib/slow_sample_2")
     with pytest.raises(datasheet.DatasheetError, match="corners that the configuration does not have: slow"):
         datasheet.blocks(whole_run)
+
+
+def test_gain_tables_give_every_setting_by_temperature(whole_run):
+    blocks = datasheet.blocks(whole_run)
+    assert cells(blocks["gains"]) == [
+        ["Corner", "Temperature (C)", "Setting 4", "Setting 8", "Setting 16", "Setting 32"],
+        ["tt", "-40", "3.9836", "7.9439", "15.795", "31.277"],
+        ["tt", "27", "3.9917", "7.972", "15.888", "31.566"],
+        ["tt", "125", "4.0088", "8.0293", "16.075", "32.147"],
+    ]
+    assert cells(blocks["calib_gains"])[1] == ["tt", "31.558", "2", "31.558", "31.558"]
+
+
+def test_closed_run_without_a_gain_fails(whole_run):
+    log = whole_run / "closed/tt_temp_27/run.log"
+    log.write_text(log.read_text().replace("gain16 = 15.888\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no line for gain16"):
+        datasheet.blocks(whole_run)

@@ -6,6 +6,8 @@ from autonul.logic import LogicError, failed_checks, read_figures
 CASES = logic.ROOT / "tests/cases"
 BENCH_NAMES = ("failures", "checks", "offsets")
 RESET_NAMES = ("unknown_outputs", "reset_points")
+PHASE_NAMES = ("az_checks", "strobe_checks", "strobe_outside_checks")
+PHASE_CHECKS = 2 * 12 + 1   # AZ and STROBE of every bit, and STROBE outside the bits
 
 
 def case(name):
@@ -18,6 +20,14 @@ def test_failed_run_gives_its_counts():
     output = case("logic_bench_failed.txt")
     assert read_figures(output, BENCH_NAMES, "logic_tb") == {"failures": 2, "checks": 1649, "offsets": 407}
     assert [line.split()[1] for line in failed_checks(output)] == ["code", "residual"]
+
+
+def test_phase_checks_are_read_apart_from_the_total():
+    output = case("logic_bench_phases_failed.txt")
+    assert read_figures(output, BENCH_NAMES, "logic_tb") == {"failures": 3, "checks": 11947, "offsets": 407}
+    assert read_figures(output, PHASE_NAMES, "logic_tb") == {
+        "az_checks": 4944, "strobe_checks": 4944, "strobe_outside_checks": 412}
+    assert [line.split()[1] for line in failed_checks(output)] == ["az", "strobe", "strobe_outside"]
 
 
 def test_reset_run_gives_its_counts():
@@ -57,10 +67,11 @@ def test_command_prints_the_figures(monkeypatch, capsys, tmp_path):
     code, printed = run_command(monkeypatch, capsys, tmp_path)
     assert code == 0, printed.err
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
-    assert list(figures) == list(logic.ORDER)
+    assert list(figures) == list(logic.ORDER) + ["cpu_s"]
+    assert float(figures["cpu_s"]) > 0
     assert figures["failures"] == "0"
     assert figures["unknown_outputs"] == "0"
-    assert int(figures["checks"]) >= 3 * int(figures["offsets"])
+    assert int(figures["checks"]) >= (3 + PHASE_CHECKS) * int(figures["offsets"])
 
 
 def test_command_prints_nothing_when_the_model_stops(monkeypatch, capsys, tmp_path):

@@ -51,3 +51,57 @@ def test_bow_fit_recovers_a_known_bow():
     assert fitted_a == pytest.approx(bow_a, rel=1e-6)
     assert fitted_b == pytest.approx(bow_b, rel=1e-6)
     assert worst < 1e-12
+
+
+# RESIDUAL IN THE MODEL
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    model.compile_model(folder)
+    return folder
+
+
+def write_case(folder, **changes):
+    params = model.read_parameters(CASES / "model_parameters_tt.txt")
+    params.update(changes)
+    model.write_parameters(folder / "model_parameters.txt", params)
+    return params
+
+
+@pytest.mark.parametrize("code", [2048 + 32 + 1, 2048 + 1024 + 256])
+def test_codes_with_bit_11_sum_the_upper_weights(compiled, code):
+    params = write_case(compiled, bow_a=0.0, bow_b=0.0)
+    expected = params["v0"] + params["w11"] + sum(params[f"u{bit}"] for bit in range(11) if code >> bit & 1)
+    residual, _ = model.at_code(compiled, code)
+    assert residual == pytest.approx(expected, abs=1e-10)
+    lower = params["v0"] + sum(params[f"w{bit}"] for bit in range(11) if code >> bit & 1)
+    assert abs(residual - lower - params["w11"]) > 1e-6
+
+
+@pytest.mark.parametrize("code", [1023, 1536])
+def test_codes_below_2048_sum_the_single_bit_weights_and_the_bow(compiled, code):
+    params = write_case(compiled)
+    weights = [params[f"w{bit}"] for bit in range(12)]
+    first, second, total = model.bow_basis(weights, code)
+    expected = params["v0"] + total + params["bow_a"] * first + params["bow_b"] * second
+    residual, _ = model.at_code(compiled, code)
+    assert residual == pytest.approx(expected, abs=1e-10)
+
+
+def test_check_error_is_the_worst_check_code(compiled):
+    params = write_case(compiled)
+    points = {f"follower_{code}": model.at_code(compiled, code)[0] for code in model.CHECK_CODES}
+    first, second = model.CHECK_CODES
+    points[f"follower_{first}"] += 7e-6
+    points[f"follower_{second}"] -= 3e-6
+    assert model.check_error(compiled, points) == pytest.approx(7e-6, abs=1e-9)
+    points[f"follower_{first}"] -= 7e-6
+    points[f"follower_{second}"] -= 9e-6
+    assert model.check_error(compiled, points) == pytest.approx(12e-6, abs=1e-9)
+
+
+def test_code_outside_the_range_fails(compiled):
+    write_case(compiled)
+    with pytest.raises(model.ModelError, match="outside 0 to 4095"):
+        model.at_code(compiled, 4096)

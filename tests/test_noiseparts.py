@@ -136,11 +136,22 @@ def run_post(folder):
 def test_post_prints_the_groups(tmp_path):
     (tmp_path / "noise_parts.raw").write_text(RAW.read_text())
     (tmp_path / "cells.spice").write_text(CELLS.read_text())
+    (tmp_path / "run.log").write_text((CASES / "ngspice_run_tail.log").read_text())
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    printed = {name[:-3]: float(value) for name, value in
-               (line.split(" = ") for line in done.stdout.splitlines())}
-    assert printed == pytest.approx(EXPECTED_NV, abs=1e-3)
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed.pop("run_s")) == pytest.approx(41.73)
+    groups = {name[:-3]: float(value) for name, value in printed.items()}
+    assert groups == pytest.approx(EXPECTED_NV, abs=1e-3)
+
+
+def test_post_fails_without_the_run_time(tmp_path):
+    (tmp_path / "noise_parts.raw").write_text(RAW.read_text())
+    (tmp_path / "cells.spice").write_text(CELLS.read_text())
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "run.log" in done.stderr
 
 
 def test_post_fails_without_its_netlist(tmp_path):

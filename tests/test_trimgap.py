@@ -208,10 +208,12 @@ def run_post(folder):
 
 def test_post_prints_the_figures(tmp_path):
     (tmp_path / "trim_points.txt").write_text((CASES / "trim_points_tt.txt").read_text())
+    (tmp_path / "run.log").write_text((CASES / "ngspice_run_tail.log").read_text())
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == {"range_mv", "cover_mv", "untrimmed_mv", "gap_uv", "superposition_uv"}
+    assert set(printed) == {"range_mv", "cover_mv", "untrimmed_mv", "gap_uv", "superposition_uv", "run_s"}
+    assert float(printed["run_s"]) == pytest.approx(41.73)
     assert float(printed["range_mv"]) == pytest.approx((TT_V4095 - TT_V0) / 2 * 1e3, abs=1e-4)
     assert float(printed["cover_mv"]) == pytest.approx(TT_V4095 * 1e3, abs=1e-4)
     assert float(printed["untrimmed_mv"]) == pytest.approx((TT_V0 + TT_V4095) / 2 * 1e3, abs=1e-4)
@@ -220,6 +222,7 @@ def test_post_prints_the_figures(tmp_path):
 
 def test_post_prints_a_known_superposition_error(tmp_path):
     (tmp_path / "trim_points.txt").write_text((CASES / "trim_points_bowed.txt").read_text())
+    (tmp_path / "run.log").write_text((CASES / "ngspice_run_tail.log").read_text())
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
@@ -228,6 +231,7 @@ def test_post_prints_a_known_superposition_error(tmp_path):
 
 @pytest.mark.parametrize("case", [None, "trim_points_truncated.txt", "trim_points_garbled.txt"])
 def test_post_fails_on_a_bad_or_missing_file(tmp_path, case):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_run_tail.log").read_text())
     if case:
         (tmp_path / "trim_points.txt").write_text((CASES / case).read_text())
     done = run_post(tmp_path)
