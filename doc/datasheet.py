@@ -256,6 +256,36 @@ def drift_samples(drift):
                        "Change at 125 C (uV)", "Worst (uV)"], rows)
 
 
+GAINS = (4, 8, 16, 32)
+
+
+def gain_table(closed, corners):
+    """Closed-loop gain at each setting, nominal runs of the closed bench by corner and temperature."""
+    rows = []
+    for corner in corners:
+        mine = sorted((settings.get("temp", 0), figures) for name, settings, figures in closed
+                      if name == corner and "sample" not in settings)
+        rows += [[corner, str(temp)] + [figures[f"gain{gain}"] for gain in GAINS] for temp, figures in mine]
+    if not rows:
+        raise DatasheetError("no closed run at any corner")
+    return list_table(["Corner", "Temperature (C)"] + [f"Setting {gain}" for gain in GAINS], rows)
+
+
+def calib_gain_table(calib, corners):
+    """Gain that the calib bench's 1 mV step measures, nominal and over the mismatch samples."""
+    rows = []
+    for corner in corners:
+        mine = [(settings, figures["gain"]) for name, settings, figures in calib if name == corner]
+        if not mine:
+            continue
+        nominal = [value for settings, value in mine if "sample" not in settings]
+        samples = [value for settings, value in mine if "sample" in settings]
+        row = [corner, nominal[0] if nominal else "none", str(len(samples) or "none")]
+        row += list(spread(samples)) if samples else ["", ""]
+        rows.append(row)
+    return list_table(["Corner", "Nominal", "Samples", "Least of samples", "Greatest of samples"], rows)
+
+
 def noise_table(noise, corners):
     by_corner = {corner: figures for corner, settings, figures in noise if not settings}
     present = [corner for corner in corners if corner in by_corner]
@@ -280,14 +310,15 @@ def blocks(spec, config_path=results.CONFIG):
     corners = corner_names(config_path)
 
     trim = bench_runs(spec, "trim", ["untrimmed_mv"])
-    calib = bench_runs(spec, "calib", ["offset_signed_uv"])
+    calib = bench_runs(spec, "calib", ["offset_signed_uv", "gain"])
+    closed = bench_runs(spec, "closed", [f"gain{gain}" for gain in GAINS])
     if (spec / "model").is_dir() or not not_run(rows, sources, results.SOURCE["model"]):
         model = bench_runs(spec, "model", ["offset_signed_uv"])
     else:
         model = None
     drift = bench_runs(spec, "drift", ["code", "cal_offset_uv", "drift_cold_uv", "drift_hot_uv", "drift_uv"])
     noise = bench_runs(spec, "noise", ["vn_nv"] + [f"{group}_nv" for group in GROUPS])
-    for runs in (trim, calib, model or [], drift, noise):
+    for runs in (trim, calib, closed, model or [], drift, noise):
         strays = sorted({corner for corner, _, _ in runs} - set(corners))
         if strays:
             raise DatasheetError(f"runs at corners that the configuration does not have: {', '.join(strays)}")
@@ -299,6 +330,8 @@ def blocks(spec, config_path=results.CONFIG):
         "characteristics": list_table(
             ["Characteristic", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"],
             rows, widths=[34, 9, 8, 7, 12, 8, 8, 14]),
+        "gains": gain_table(closed, corners),
+        "calib_gains": calib_gain_table(calib, corners),
         "before_trim": before_trim(trim, corners),
         "after_trim": after_trim(calib, model, corners),
         "typical_samples": typical_samples(trim, calib, model, TYPICAL),

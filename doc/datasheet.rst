@@ -123,6 +123,112 @@ on the plate resistance. The design estimate in *Autonul architecture*
 (section Signal path) is about 6% of gain for a 20% change in plate
 resistance. This has not been simulated.
 
+The gain at each setting is measured by the closed bench at 10 Hz, from the
+Hall plate model to OUT, at every corner and temperature. Project rows hold
+each within 15% of nominal, which leaves room for the plate's fixed 1 kOhm
+against the corner spread of res_high_po and still catches a wrong tap, a
+factor of 2:
+
+.. begin gains
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Setting 4
+     - Setting 8
+     - Setting 16
+     - Setting 32
+   * - tt
+     - -40
+     - 3.98359
+     - 7.94388
+     - 15.7952
+     - 31.2766
+   * - tt
+     - 27
+     - 3.99174
+     - 7.97199
+     - 15.888
+     - 31.5657
+   * - tt
+     - 125
+     - 4.00876
+     - 8.0293
+     - 16.0752
+     - 32.147
+   * - ss_cold
+     - -40
+     - 4.00834
+     - 8.03166
+     - 16.1197
+     - 32.5062
+   * - ss_cold
+     - 27
+     - 4.01561
+     - 8.05767
+     - 16.2079
+     - 32.7899
+   * - ss_cold
+     - 125
+     - 4.03162
+     - 8.11289
+     - 16.3927
+     - 33.3841
+   * - ff_hot
+     - -40
+     - 3.94808
+     - 7.81848
+     - 15.3431
+     - 29.6505
+   * - ff_hot
+     - 27
+     - 3.95686
+     - 7.84826
+     - 15.4394
+     - 29.9399
+   * - ff_hot
+     - 125
+     - 3.97444
+     - 7.90569
+     - 15.6201
+     - 30.4694
+
+.. end gains
+
+Every offset at gain 32 in this datasheet is divided by the gain that the
+calib bench measures in the same run with a 1 mV input step, held by a
+project row within 15% of 32:
+
+.. begin calib_gains
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Samples
+     - Least of samples
+     - Greatest of samples
+   * - tt
+     - 31.558
+     - 8
+     - 31.0348
+     - 31.9957
+   * - ss_cold
+     - 32.4953
+     - none
+     -
+     -
+   * - ff_hot
+     - 30.4436
+     - none
+     -
+     -
+
+.. end calib_gains
+
 Operating conditions
 --------------------
 
@@ -265,19 +371,19 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, extracted core
    * - Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset)
      - at most 200
-     - 42.577
+     - 45.846
      - uV
-     - tt sample 19
-     - 0.1689
-     - 42.577
+     - tt sample 6
+     - 0.718
+     - 45.846
      - met, model
    * - Model offset after calibration against the whole circuit at the same corner
      - at most 60
-     - 31.76
+     - 4.5442
      - uV
-     - ss_cold
-     - 2.0169
-     - 31.76
+     - ff_hot
+     - 1.3515
+     - 4.5442
      - met, model against the extracted core
    * - Correction range, half span, input-referred
      - at least 10
@@ -300,7 +406,7 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - 54.624
      - uV
      - ff_hot temp=27
-     - 38.422
+     - 38.43
      - 54.624
      - met, extracted core
    * - Largest gap between sorted correction values, every sample
@@ -409,12 +515,108 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, extracted core
    * - Model offset after calibration against the whole circuit, every mismatch sample at the typical corner
      - at most 60
-     - 10.418
+     - 4.0752
+     - uV
+     - tt sample 3
+     - 0.9765
+     - 4.0752
+     - met, model against the extracted core
+   * - Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
+     - at least 3.4, at most 4.6
+     - 3.9481
+     -
+     - ff_hot temp=-40
+     - 3.9481
+     - 4.0316
+     - met, extracted core
+   * - Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
+     - at least 6.8, at most 9.2
+     - 7.8185
+     -
+     - ff_hot temp=-40
+     - 7.8185
+     - 8.1129
+     - met, extracted core
+   * - Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
+     - at least 13.6, at most 18.4
+     - 15.343
+     -
+     - ff_hot temp=-40
+     - 15.343
+     - 16.393
+     - met, extracted core
+   * - Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
+     - at least 27.2, at most 36.8
+     - 29.651
+     -
+     - ff_hot temp=-40
+     - 29.651
+     - 33.384
+     - met, extracted core
+   * - Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it
+     - at least 27.2, at most 36.8
+     - 30.444
+     -
+     - ff_hot
+     - 30.444
+     - 32.495
+     - met, extracted core
+   * - Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions
+     - at least 20
+     - 24.974
+     - us
+     - ss_cold
+     - 24.974
+     - 24.987
+     - met, extracted core
+   * - Model offset at the whole circuit's final code less the whole circuit's offset
+     - at least -60, at most 60
+     - 4.5442
+     - uV
+     - ff_hot
+     - 1.3515
+     - 4.5442
+     - met, model against the extracted core
+   * - Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner
+     - at least -60, at most 60
+     - 4.0752
+     - uV
+     - tt sample 3
+     - -0.9765
+     - 4.0752
+     - met, model against the extracted core
+   * - Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values
+     - at least -20, at most 20
+     - 1.6094
+     - uV
+     - tt
+     - 0.015406
+     - 1.6094
+     - met, model against the extracted core
+   * - Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner
+     - at least -20, at most 20
+     - 1.6332
+     - uV
+     - tt sample 4
+     - 1.5445
+     - 1.6332
+     - met, model against the extracted core
+   * - Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0
+     - at most 0.5
+     - 0.098614
+     -
+     - ss_cold
+     - 0.066328
+     - 0.098614
+     - met, model
+   * - Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner
+     - at most 200
+     - 23.493
      - uV
      - tt sample 1
-     - 0.6893
-     - 10.418
-     - met, model against the extracted core
+     - 9.1938
+     - 23.493
+     - met, model
 
 .. end characteristics
 
@@ -547,10 +749,10 @@ Offset after trim in uV, signed:
    * - tt
      - model
      - model
-     - none
+     - -24.173
      - 30
-     - -42.5773
-     - 5.6832
+     - -45.8462
+     - 5.8224
    * - ss_cold
      - calib
      - extracted core
@@ -558,10 +760,24 @@ Offset after trim in uV, signed:
      - none
      -
      -
+   * - ss_cold
+     - model
+     - model
+     - 0.776
+     - none
+     -
+     -
    * - ff_hot
      - calib
      - extracted core
      - -51.5182
+     - none
+     -
+     -
+   * - ff_hot
+     - model
+     - model
+     - -46.974
      - none
      -
      -
@@ -582,123 +798,123 @@ Each mismatch sample at tt:
    * - 1
      - -0.4351
      - -22.5162
-     - -12.0978
+     - -23.4927
    * - 2
      - 0.2277
      - -18.6588
-     - -9.1759
+     - -17.3174
    * - 3
      - -0.2629
      - -13.269
-     - -13.9583
+     - -9.1938
    * - 4
      - -0.6053
      - -16.7704
-     - -7.2096
+     - -15.2679
    * - 5
      - 0.8136
      - -34.0706
-     - -38.383
+     - -32.3054
    * - 6
      - -0.1318
      - -46.3077
-     - -29.5338
+     - -45.8462
    * - 7
      - 1.2536
      - -16.3947
-     - -12.1698
+     - -13.0637
    * - 8
      - -0.3403
      - -22.4536
-     - -29.7611
+     - -9.0347
    * - 9
      - -0.5835
      - not run
-     - -23.6986
+     - -10.7819
    * - 10
      - -0.2109
      - not run
-     - -1.9899
+     - -16.6585
    * - 11
      - -0.4131
      - not run
-     - -9.7799
+     - 5.8224
    * - 12
      - -0.1964
      - not run
-     - -9.9205
+     - -14.7811
    * - 13
      - -1.1677
      - not run
-     - -13.4352
+     - -2.7128
    * - 14
      - -2.1830
      - not run
-     - -22.2586
+     - -15.3413
    * - 15
      - -1.0591
      - not run
-     - -22.9351
+     - -40.2367
    * - 16
      - -1.1099
      - not run
-     - -9.7989
+     - -35.1958
    * - 17
      - 0.4322
      - not run
-     - -8.7868
+     - -25.4075
    * - 18
      - 0.5223
      - not run
-     - -38.4365
+     - -31.7844
    * - 19
      - -0.1408
      - not run
-     - -42.5773
+     - -35.7855
    * - 20
      - -0.2162
      - not run
-     - -13.4641
+     - -0.718
    * - 21
      - -0.3281
      - not run
-     - -16.6273
+     - -22.8071
    * - 22
      - 0.5960
      - not run
-     - -29.0541
+     - -35.0757
    * - 23
      - -0.4833
      - not run
-     - 1.2297
+     - -34.5961
    * - 24
      - -0.9502
      - not run
-     - -27.9021
+     - -7.6427
    * - 25
      - 0.1438
      - not run
-     - 5.6832
+     - -10.978
    * - 26
      - 0.0468
      - not run
-     - -9.2231
+     - -7.8911
    * - 27
      - -0.5690
      - not run
-     - -16.3668
+     - -18.9308
    * - 28
      - -0.8952
      - not run
-     - -29.29
+     - -26.3905
    * - 29
      - -0.7822
      - not run
-     - -4.23
+     - -15.4263
    * - 30
      - 0.6874
      - not run
-     - 0.1689
+     - -14.2934
 
 .. end typical_samples
 
@@ -784,13 +1000,13 @@ recalibration against drift is later work.
      - 295.268
    * - 6
      - 2217
-     - 0.174477
+     - 0.174479
      - 32.4599
      - -65.5484
      - 65.5484
    * - 7
      - 2130
-     - 15.8903
+     - 15.8904
      - 273.616
      - -309.001
      - 309.001
@@ -798,7 +1014,7 @@ recalibration against drift is later work.
      - 2244
      - 21.7581
      - -27.2464
-     - 7.9831
+     - 7.983
      - 27.2464
    * - 9
      - 2250
@@ -814,7 +1030,7 @@ recalibration against drift is later work.
      - 31.8709
    * - 11
      - 2243
-     - 1.90386
+     - 1.90387
      - -10.7177
      - -22.9182
      - 22.9182
@@ -868,7 +1084,7 @@ recalibration against drift is later work.
      - 45.0446
    * - 20
      - 2240
-     - 1.83241
+     - 1.83242
      - 31.6628
      - -29.9761
      - 31.6628
@@ -892,7 +1108,7 @@ recalibration against drift is later work.
      - 41.1907
    * - 24
      - 2314
-     - 8.41586
+     - 8.41585
      - -122.856
      - 41.0681
      - 122.856
@@ -904,10 +1120,10 @@ recalibration against drift is later work.
      - 94.6927
    * - 26
      - 2211
-     - 8.88115
+     - 8.88116
      - 71.2026
-     - -99.8789
-     - 99.8789
+     - -99.8788
+     - 99.8788
    * - 27
      - 2249
      - 12.5936
@@ -1038,8 +1254,9 @@ Plots
 .. figure:: plot_record.png
    :width: 100%
 
-   Offsets after calibration of the model's 1000-offset record, with the
-   specification's limit. Model, from ``make record`` of 2026-12-24.
+   Offsets after calibration of the normal draw of the model's 1000-offset
+   record, with the specification's limit. Model, from ``make record`` of
+   2026-12-24.
 
 .. end plots
 

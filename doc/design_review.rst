@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any circuit existed, and a second reading
 of the plan added one case (R1 below). A later review of the layout, model,
-logic and fault plan added DR9 to DR12. Each line gives the failing case, its
+logic and fault plan added DR9 to DR12, and a review of the built IP added
+DR13 to DR17, DR21, DR22 and DR25 to DR27. Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
 the benches named in the last column, run with the opamp, compmirror, ladder
 and collectors extracted from their layouts and the other blocks from their
@@ -86,7 +87,7 @@ signoff/autonul.toml``), unless the line names another run.
      - Budget with the 25 us gain and the worst of 30 samples.
      - model prints gain_25us, the op-amp's gain 25 us into detection that
        it uses, and comparator_mv at every corner and mismatch sample. Over
-       the 90 samples of offset_cal_mismatch the gain lies between 1123 and
+       the 30 samples of offset_cal_mismatch at tt the gain lies between 1123 and
        1239 and the comparator offset between -12.9 and 17.8 mV, at most
        16 uV at the input.
    * - R1
@@ -104,9 +105,9 @@ signoff/autonul.toml``), unless the line names another run.
      - high
      - The bench checks the code against a bit-by-bit reference search of its
        own and the residual against one search window below zero.
-     - logic_bench on clean RTL (0 failures in 1647 checks over 407
+     - logic_bench on clean RTL (0 failures in 11948 checks over 407
        offsets, with a search window of 50.5 uV at tt), and the planted
-       fault keep_or_clear, which fails logic_bench in the whole run (818
+       fault keep_or_clear, which fails logic_bench in the whole run (819
        failures on a patched copy run by hand).
    * - DR10
      - The plan put the ladder's input source in the array of 10/2.5 units,
@@ -127,7 +128,7 @@ signoff/autonul.toml``), unless the line names another run.
        benches/whole.inc includes the leaves and then the top.
      - agree writes the calib deck with the run's netlist first and the
        project root in place of $ROOT, and model_agreement and agree_samples
-       are met on the extracted core (at most 31.8 uV, at ss_cold).
+       are met on the extracted core (at most 4.5 uV, at ff_hot).
    * - DR12
      - The trim DAC is not additive: at tt the offset at code 2047 lies
        about 0.96 mV below the sum of its single-bit weights, so a linear
@@ -135,14 +136,134 @@ signoff/autonul.toml``), unless the line names another run.
      - medium
      - trim adds operating points at codes 1023, 2047, 3071 and 3072 and
        prints superposition_uv, the worst difference from the weights' sums.
-       The model carries a bow fitted from codes 1023, 2047, 3071, 3072 and
-       4095, its block deck instantiates the leaves in the order of
+       The model's block deck instantiates the leaves in the order of
        circuits/autonul.spice and measures the comparator inside that
-       netlist.
+       netlist. The model first carried a bow of the linear sum; DR16
+       replaced it near the calibrated codes.
      - trim prints superposition_uv at every corner; the post script's tests
        hold a case with a known 500 uV error. model_agreement and
-       agree_samples: the model picks the circuit's code at tt, ff_hot and
-       three of four tt samples, one code away at ss_cold and two at tt
-       sample 1, and agree prints v0_difference_uv within 1.7 uV, so the block runs
-       draw the whole circuit's mismatch. The planted fault trimdrive_sense
-       fails offset_cal_mismatch through the weights of the block runs.
+       agree_samples: the model picks the circuit's code in all seven agree
+       runs (three corners and four tt samples), and agree prints
+       v0_difference_uv within 1.7 uV, so the block runs draw the whole
+       circuit's mismatch. The planted fault trimdrive_sense fails
+       offset_cal_mismatch_short through the weights of the block runs.
+   * - DR13
+     - Nothing held the gain. With the gain-32 tap switches on the gain-16
+       taps, closed read a gain of 15.9 and bw_gain32 passed at 499 kHz, and
+       calib passed at 27.9 uV, because every gain-32 row divides by the gain
+       that its own run measures.
+     - high
+     - closed prints gain4, gain8, gain16 and gain32 and calib its step gain,
+       each held within 15% of nominal (DR25) by the project rows gain4 to
+       gain32 and calib_gain. The planted fault gain_tap wires the gain-32
+       tap switches of inswitch to the gain-16 taps.
+     - gain4 to gain32 at every corner and temperature (gain 32 from 29.65
+       at ff_hot, -40 C to 33.38), calib_gain at every corner (30.44 to
+       32.50), and gain_tap, which fails gain32 in the whole run. A scratch
+       copy with the switches of settings 4, 8 and 16 on the next higher
+       gain's tap and those of 32 on the gain-16 tap failed all four gain
+       rows at tt (gains of 7.9 to 8.0 at setting 4, 15.8 to 16.1 at 8, 31.3 to 32.1 at 16 and 15.8 to 16.1 at 32, with bw_gain32 met at 566 kHz). calib on a scratch copy with the
+       gain_tap patch read a gain of 15.88, so calib_gain missed while
+       offset_cal_tt was met at 27.9 uV.
+   * - DR14
+     - Nothing held the detection phase. STROBE at the start of detection
+       still calibrated the whole circuit at tt to 168 uV with
+       strobe_margin_us at -0.015, and AZ held high through the search passed
+       the logic bench, because the model's comparator ignored CAL and AZ and
+       took an AZ edge 100 us old.
+     - high
+     - The model ramps only while CAL = 1 and AZ = 0, timed from the fall of
+       AZ, and evaluates STROBE after every other event of its time step.
+       The logic bench checks AZ in both clocks of every bit and STROBE
+       exactly 25 us after AZ falls. The project row strobe_margin holds
+       calib's strobe_margin_us at 20 us or more.
+     - logic_bench (11948 checks), and strobe_margin at every corner (24.974
+       to 24.987 us). On scratch copies of rtl/sar_cal.sv, ``assign az =
+       !done`` failed 10704 checks and ``assign strobe = detect`` 5760 checks
+       of the logic bench, and the second slip gave strobe_margin_us of
+       -0.016 us (strobe_margin missed) with offset_cal_tt still met at 159 uV in calib at tt. Both slips stay scratch runs.
+   * - DR15
+     - The agreement row could not fail for a wrong model, because both
+       searches stop within one window below zero: a model with v0 2 mV off
+       or every weight 8% low still agreed to 24 uV.
+     - high
+     - agree prints same_code_uv (the model's offset at the circuit's code
+       less the circuit's offset), v0_difference_uv and code_difference.
+       Project rows hold same_code_uv to 60 uV and v0_difference_uv to 20 uV
+       at every corner and on the four agree samples.
+     - agree_same_code (1.4 to 4.5 uV), agree_same_code_samples (-1.0 to
+       4.1 uV), agree_v0 and agree_v0_samples (0.02 to 1.63 uV). On scratch
+       copies at tt, a model with v0 read 2 mV off gave error_uv 15.2 uV (model_agreement met), same_code_uv 2068 uV and v0_difference_uv -1998 uV (both rows missed) and a code 124 away, and one with
+       every weight 8% low gave error_uv 10.1 uV (met), same_code_uv -2040 uV (missed), v0_difference_uv 1.6 uV (met) and a code 154 away.
+   * - DR16
+     - The bow was off by more than one LSB near the calibrated codes at
+       ff_hot (bow_fit_uv 184 uV against a w0 of 48.7 uV).
+     - medium
+     - The bow fitted from points that bracket the calibrated codes still
+       missed at ff_hot (1.06 of w0, doc/failures.rst), because a bit's step
+       depends on what the collectors already carry. The model now takes the
+       steps u_0 to u_10 on top of bit 11 from the block runs, keeps the bow
+       below 2048, and prints check_uv, its worst difference from the block
+       runs at codes 2211 and 2688, which it is not built from. The project
+       row model_check holds check_uv to half of w0.
+     - model_check at every corner (0.066 to 0.099 of w0). A scratch copy
+       whose model took the single-bit weights above 2048 gave check_uv of 573 uV (11.7 of w0, model_check missed) at
+       ff_hot.
+   * - DR17
+     - Every final code of the 1000-offset record lay in 2058 to 2452, so
+       bits 9 and 10 were never kept, and a 509 uV gap at either bit went
+       unseen.
+     - medium
+     - A second seeded draw of 1000 offsets spreads v0 evenly over 10 mV
+       either side of the nominal v0. Both draws print the fraction within
+       200 uV, each miss and the range of codes reached.
+     - ``make record`` (doc/record.rst): the normal draw reaches codes 2058 to 2452 with bits 9 to 11 fixed, the uniform draw codes 1185 to 3169 with every bit set and cleared, and both keep 1000 of 1000 offsets within 200 uV (worst -42.5 and -43.8 uV).
+   * - DR21
+     - The planted fault trimdrive_sense reran offset_cal_mismatch, 30 model
+       runs, and took 928 s of a 2382 s run on 8 cores.
+     - medium
+     - The fault fails offset_cal_mismatch_short, samples 1 to 3 of the same
+       row at tt (930, 414 and 785 uV under the patch in the review).
+     - trimdrive_sense in the whole run (offset_cal_mismatch_short from 460 to 994 uV under the patch, 6 min of wall time for its three runs). The whole run's
+       time is in the README.
+   * - DR22
+     - The documents claimed more than was run: 90 samples of
+       offset_cal_mismatch (the run has 30, at tt), the wrong worst hold
+       path, a row on the STROBE phase that did not exist, every figure of
+       doc/failures.rst from the schematic, and a run time of 24 min 24 s
+       for a run of 37.5 minutes.
+     - low
+     - Each statement was corrected against the run that made it.
+     - DR8 above, README and doc/failures.rst (hold at the rst_n port to
+       the first synchroniser flip-flop, 0.233 ns, and 0.240 ns inside the
+       logic, ``make flow``), strobe_margin (DR14), the opening of
+       doc/failures.rst, and the README's run time from this run.
+   * - DR25
+     - A 3% gain window fails the circuit as built: closed gives 29.65 at
+       gain 32 at ff_hot, -40 C, because the plate's 1 kOhm counted in each
+       tap stays fixed while res_high_po moves by corner, and the loop gain
+       costs about 2% more.
+     - high
+     - The gain rows hold 15% of nominal, which still catches a wrong tap (a
+       factor of 2). The datasheet gives the measured gain at every corner.
+     - gain4 to gain32 and calib_gain (DR13), and the gain tables of
+       doc/datasheet.rst.
+   * - DR26
+     - A code difference cannot be held by a row: near a tie at bit 6 or 7
+       the two searches end 64 to 128 codes apart with both offsets inside
+       the window.
+     - medium
+     - same_code_uv and v0_difference_uv are held (DR15), and
+       code_difference is printed without a limit.
+     - agree prints code_difference (0 in all seven agree runs of this
+       whole run).
+   * - DR27
+     - The cost budget was already exceeded: 37.5 minutes on 8 cores, about
+       130 minutes of single-thread jobs before the faults, and trim set each
+       of its 18 points with alterparam and reset.
+     - medium
+     - trim and drift set their codes with alter on sources, the trim driver
+       fault aims at a short row, the calib, trim and model decks use KLU,
+       and each bench prints its time.
+     - The README gives the whole run's time and the sum of its runs:
+       51 min 25 s on 8 cores and 358 min of CPU time on 2026-12-24, still over the 30 and 150 minutes that the run aims at, so the overrun is in signoff/pending with the attempts in doc/failures.rst.

@@ -1,10 +1,14 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what changed. Every simulated figure is
-from the schematic. Figures that name a bench come from ``signoff sim`` runs of that
-bench. The others come from scratch decks of the single block, run outside CI
-and not kept in the project.
+Each note gives what failed, why, and what changed. Figures that name a bench
+come from ``signoff sim`` runs of that bench, and the others from scratch decks
+of the single block, run outside CI and not kept in the project. The notes on
+the op-amp, the trim path and the comparator were written before the layout
+existed, so their figures are from the schematic. Later simulated figures come
+from runs with the opamp, compmirror, ladder and collectors extracted from
+their layouts unless the note says otherwise, and the hold figures from the
+flow's routed logic.
 
 Op-amp
 ------
@@ -116,7 +120,10 @@ Hold margin lost after routing
   against the synchronised reset. The flow repairs hold on estimated
   parasitics with both corners loaded in one session, and its figure came
   out above the one-corner figure on the extracted parasitics. The margin
-  is 0.2 ns now, which leaves 0.233 ns.
+  is 0.2 ns now. At the fast corner the worst hold path is then the removal
+  check from the rst_n port to the first synchroniser flip-flop (0.233 ns),
+  and the worst path inside the logic is trim[11] to itself (0.240 ns), from
+  ``make flow`` of 2026-12-24.
 
 Benches
 -------
@@ -142,6 +149,48 @@ Noise contributors by device name
   At tt the schematic and the extracted core give 41.06 and 41.07 nV/rtHz
   (``signoff sim signoff/autonul.toml noise --corner tt``, with and without
   ``--schematic``).
+
+Source stepping in the trim bench
+  Each operating point of the trim bench takes about 2 s, most of it in
+  gmin stepping, so the 99 trim runs of the whole run cost more than an
+  hour of CPU time. With gmin stepping switched off (``.option noopiter
+  gminsteps=0``) ngspice used source stepping and each point took half the
+  time, but several points of a run came out up to 67 uV away from the
+  gmin-stepped solution (ss_cold sample 9), and trim_gap_mismatch read
+  94.7 uV against 55.3 uV. The benches keep ngspice's default stepping, and
+  KLU in place of Sparse saves about 12% of each operating point with the
+  same results to the printed digit.
+
+Other ways to faster operating points
+  At a mismatch sample each follower operating point of the model deck took
+  about 4.7 s (137 s for 29 points at tt sample 6, run alone), against
+  about 1.5 s at the nominal corner, and gmin stepping is most of it. None
+  of these kept the answer:
+
+  - Fewer gmin steps (``.option gminsteps=3``) ran 2.4 times faster but
+    moved single points by up to 0.5 uV, and with ``reltol=1e-6`` added it
+    settled at a false operating point with OUT at the upper rail.
+  - Nodesets on the op-amp's nodes (OUT, AP, AM, D1, D2) solved code 0 of
+    the trim deck directly, but at the default reltol the result lay 11 to 477 uV from
+    the gmin-stepped one. With ``reltol=1e-7`` the answer was exact, but
+    only codes with bit 11 set solved directly, and the trim points took as
+    long as before.
+  - A DC sweep from one code to the next took longer than a fresh
+    operating point, because a full-swing step of a trim input does not
+    converge from the previous solution either.
+
+  The default gmin stepping gives the same offsets to 0.01 uV at reltol
+  from 1e-3 to 1e-7, so the benches keep it, and the whole run stays over
+  its time budget (signoff/pending).
+
+No CPU time from ngspice
+  This ngspice build answers ``rusage totalcputime`` with its elapsed time,
+  which a run of twelve copies on eight cores showed (12.6 s elapsed
+  against 7.8 s of user time), and its ``shell`` command does nothing in
+  batch mode. The decks therefore print run_s, ngspice's elapsed time of
+  one run on one thread, which bounds its CPU time from above. The command
+  benches print cpu_s from the operating system's account of their
+  simulator runs.
 
 Results lost between operating points
   In the drift bench every ``op`` makes a new plot, so vectors kept with
@@ -243,6 +292,34 @@ Block runs outside signoff draw other mismatch
   file sets HSPICE compatibility, which changes the mismatch draws. Hand
   runs of the block deck are made with signoff's start-up folder in
   SPICE_USERINIT_DIR.
+
+A bow that misses near the calibrated codes at ff_hot
+  The bow of the model, fitted from codes 1023, 2047, 3071, 3072 and 4095,
+  left 184 uV at those points at ff_hot against a w0 of 48.7 uV, and the
+  model less the transistors reached +160 uV near the calibrated codes. Three
+  changes were tried on the nominal extracted core at tt, ss_cold and
+  ff_hot, against 46 to 68 follower points from scratch copies of the model
+  block deck with more codes (`signoff sim` of that copy, one run a corner):
+
+  - The same bow fitted from 2112, 2176, 2304, 2560 and 4095, which bracket
+    the calibrated codes: fit residual 13.8, 11.6 and 51.4 uV (0.27, 0.30
+    and 1.06 of w0), and up to 283 uV between 1856 and 2688 at ff_hot.
+  - The same points with 2047 and 3072 added: 20.9, 17.9 and 107.8 uV at
+    the fit points, up to 127 uV near the calibrated codes at ff_hot.
+  - The bow on the weights measured on top of bit 11: up to 50 uV at the fit
+    points and 30 uV near the calibrated codes, worse than without it.
+
+  The cause is that a bit's step depends on what LA already carries, not on
+  the linear sum. From code 0 each bit alone steps by w_i, but once bit 11
+  loads the collectors a lower bit steps by u_i, which differs from w_i by
+  -13% to -3% at tt and by +18.5% to -6% at ff_hot, and these steps add up:
+  a pair of lower bits on top of bit 11 lands within 3.4 uV of the sum of
+  their u_i from 2144 to 2688 at all three corners. The model now measures
+  u_0 to u_10 at codes 2049 to 3072 and sums them on top of code 2048 for
+  every code with bit 11. Below 2048 it keeps the bow, fitted from 1023,
+  1536 and 2047, which only the record's uniform draw reaches. The model
+  bench checks itself at 2211 and 2688, codes that it is not built from
+  (3.4 uV at tt and 3.3 uV at ff_hot, 0.07 of w0).
 
 The end of the correction window in the logic bench
   With the comparator offset of the model bench (vc = -0.19 mV at tt), the

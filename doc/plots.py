@@ -258,7 +258,7 @@ def main():
         if not args.no_record:
             plot_record(args.record, args.out / "plot_record.png")
             entries.append(("plot_record.png",
-                            f"Offsets after calibration of the model's {record.COUNT}-offset record, "
+                            f"Offsets after calibration of the normal draw of the model's {record.COUNT}-offset record, "
                             f"with the specification's limit. Model, from ``make record`` of "
                             f"{datasheet.run_date(args.record)}."))
 

@@ -1,12 +1,17 @@
 Offset record of the model
 ==========================
 
-The real-number model calibrated 1000 offsets. Each run draws the offset at code 0 (v0) from a normal distribution with the mean and standard deviation of the 30 mismatch samples of the model bench at the typical corner, with the seed 20261224. Every other parameter (the weights, the bow, the op-amp's gain and pole, the comparator offset and the mode shift) is the nominal typical run's, from the agree bench. The figures are from the model, fed by block runs on the extracted core.
+The real-number model calibrated two draws of 1000 offsets at code 0 (v0). Every other parameter (the weights, the bow, the op-amp's gain and pole, the comparator offset and the mode shift) is the nominal typical run's, from the agree bench. The figures are from the model, fed by block runs on the extracted core.
 
 The record was made on 2026-12-24 by::
 
     signoff run signoff/autonul.toml
     make record
+
+Normal draw
+-----------
+
+Each v0 is drawn from a normal distribution with the mean and standard deviation of the 30 mismatch samples of the model bench at the typical corner, with the seed 20261224.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +31,37 @@ The record was made on 2026-12-24 by::
    * - Within 200 uV after calibration
      - 1000 (100.0%)
    * - Worst offset after calibration
-     - -44.4 uV (run 284, v0 -24.441 mV)
+     - -42.5 uV (run 610, v0 -25.597 mV)
+   * - Least final code
+     - 2058
+   * - Greatest final code
+     - 2452
+   * - Bits set in some final codes and clear in others
+     - 9 of 12 (fixed: 11, 10, 9)
+
+No run ended outside 200 uV.
+
+Uniform draw
+------------
+
+Each v0 is drawn evenly from -34.761 mV to -14.761 mV, the nominal v0 with 10 mV either side, with the seed 7919. It is there to make the search keep and clear every bit, and the last row of the table gives the bits that ended both set and clear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Offsets calibrated
+     - 1000
+   * - Within 200 uV after calibration
+     - 1000 (100.0%)
+   * - Worst offset after calibration
+     - -43.8 uV (run 351, v0 -19.406 mV)
+   * - Least final code
+     - 1185
+   * - Greatest final code
+     - 3169
+   * - Bits set in some final codes and clear in others
+     - 12 of 12
 
 No run ended outside 200 uV.

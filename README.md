@@ -59,11 +59,11 @@ Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, 
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 27.112 | uV | tt | 27.112 | 27.112 | met, extracted core |
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 51.518 | uV | ff_hot | 0.57547 | 51.518 | met, extracted core |
 | Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, extracted core |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 42.577 | uV | tt sample 19 | 0.1689 | 42.577 | met, model |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 | 31.76 | uV | ss_cold | 2.0169 | 31.76 | met, model against the extracted core |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 45.846 | uV | tt sample 6 | 0.718 | 45.846 | met, model |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 | 4.5442 | uV | ff_hot | 1.3515 | 4.5442 | met, model against the extracted core |
 | Correction range, half span, input-referred | at least 10 | 19.027 | mV | ss_cold temp=-40 | 19.027 | 29.966 | met, extracted core |
 | Distance from zero to the nearer end of the correction window, every sample | at least 0 | 15.639 | mV | ss_cold sample 14 | 15.639 | 31.594 | met, extracted core |
-| Largest gap between sorted correction values, input-referred | at most 80 | 54.624 | uV | ff_hot temp=27 | 38.422 | 54.624 | met, extracted core |
+| Largest gap between sorted correction values, input-referred | at most 80 | 54.624 | uV | ff_hot temp=27 | 38.43 | 54.624 | met, extracted core |
 | Largest gap between sorted correction values, every sample | at most 80 | 55.33 | uV | tt sample 17 | 34.573 | 55.33 | met, extracted core |
 | Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 247.22 | kHz | ss_cold temp=125 | 247.22 | 461.8 | met, extracted core |
 | Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 67.165 | deg | ff_hot temp=125 | 67.165 | 86.173 | met, extracted core |
@@ -77,24 +77,44 @@ Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, 
 | Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 0.233 | ns | tt | 0.233 | 0.233 | met, flow |
 | Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit | no limit | 57.358 | uV | tt sample 1 | 17.811 | 314.05 | measured, extracted core (stretch) |
 | Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 46.308 | uV | tt sample 6 | 13.269 | 46.308 | met, extracted core |
-| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 10.418 | uV | tt sample 1 | 0.6893 | 10.418 | met, model against the extracted core |
+| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 4.0752 | uV | tt sample 3 | 0.9765 | 4.0752 | met, model against the extracted core |
+| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9481 |  | ff_hot temp=-40 | 3.9481 | 4.0316 | met, extracted core |
+| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.8185 |  | ff_hot temp=-40 | 7.8185 | 8.1129 | met, extracted core |
+| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.343 |  | ff_hot temp=-40 | 15.343 | 16.393 | met, extracted core |
+| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.651 |  | ff_hot temp=-40 | 29.651 | 33.384 | met, extracted core |
+| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.444 |  | ff_hot | 30.444 | 32.495 | met, extracted core |
+| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.974 | us | ss_cold | 24.974 | 24.987 | met, extracted core |
+| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | 4.5442 | uV | ff_hot | 1.3515 | 4.5442 | met, model against the extracted core |
+| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | 4.0752 | uV | tt sample 3 | -0.9765 | 4.0752 | met, model against the extracted core |
+| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 1.6094 | uV | tt | 0.015406 | 1.6094 | met, model against the extracted core |
+| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 1.6332 | uV | tt sample 4 | 1.5445 | 1.6332 | met, model against the extracted core |
+| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.098614 |  | ss_cold | 0.066328 | 0.098614 | met, model |
+| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 23.493 | uV | tt sample 1 | 9.1938 | 23.493 | met, model |
 
 <!-- end of results -->
 
 ## Use
 
-The calibration at the typical corner, which prints the final code and the offset:
+The calibration at the typical corner, which builds what it needs (the logic
+for d_cosim and the drawn blocks) and prints the final code, the offset, the
+DONE time and the CPU time of the run:
 
     make calib
 
-The calib bench simulates the whole circuit for 1.7 ms with the logic in d_cosim.
-At the typical corner it took 43 s of CPU time on one thread (user time of
-`signoff sim signoff/autonul.toml calib --corner tt`, schematic).
+The calib bench simulates the whole circuit for 1.7 ms with the logic in
+d_cosim, with the opamp, compmirror, ladder and collectors extracted from their
+layouts. On 2026-12-24 `make calib` printed code 2248, offset_uv 27.112,
+done_ms 1.315, run_s 109.3 (ngspice's elapsed time) and cpu_s 117.4 (the CPU
+time of signoff and ngspice together).
 
 The tests, as CI runs them (pytest on the measurement code, then `signoff run`
 whole on each configuration in signoff/):
 
     make test
+
+CI (.ci/run) installs the Python packages into a virtual environment in
+build/venv and puts it first on PATH, so that it also runs on a system Python
+that refuses pip installs.
 
 `signoff` is a tool that the project needs and does not contain. It runs the
 benches at every corner and holds each figure to the specification's limits in
@@ -102,11 +122,24 @@ signoff/autonul.limits.toml, which is a locked copy. Only a run whose last line
 is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
-The whole run, `signoff run signoff/autonul.toml -j 8`, took 24 min 24 s of
-wall time on 8 cores (2026-12-24, extracted core), of which the planted faults
-took 11 min 26 s. CI also runs signoff/opamp.toml,
-signoff/compmirror.toml, signoff/ladder.toml and signoff/collectors.toml, which
-check DRC, LVS and one row on each drawn block alone.
+The whole run of `signoff run signoff/autonul.toml` on 2026-12-24 (extracted
+core, faults included) took 51 min 25 s of wall time on 8 cores and 358 min of
+CPU time (user and system time of signoff and every simulator, from
+`/usr/bin/time`). Its runs add up to 349 min (model 135, trim 89, agree 47,
+calib 33, drift 26, the rest 19), and the four planted faults took 6 min of
+wall time after the rows. Both are over the 30 minutes and 150 minutes that
+the run aims at, and the overrun is listed in signoff/pending: a follower
+operating point of a mismatch sample costs about 5 s of gmin stepping here,
+and the faster ways tried moved the answer (doc/failures.rst). CI also runs
+signoff/opamp.toml, signoff/compmirror.toml, signoff/ladder.toml and
+signoff/collectors.toml, which check DRC, LVS and one row on each drawn block
+alone.
+
+Each bench prints its time. The decks print run_s, the elapsed time that
+ngspice reports at the end of the run, because this ngspice build gives no CPU
+time of its own. A deck runs on one thread, so run_s bounds its CPU time from
+above. The command benches (model, agree, logic, flow) print cpu_s, the CPU
+time of their simulator runs.
 
 The layout of the drawn blocks, into build/layout/ (`make all` draws it too):
 
@@ -147,7 +180,8 @@ checks that the named check fails there.
 | comparator_polarity | signoff/autonul.toml | the comparator's INP and INM swapped in circuits/autonul.spice | offset_cal_tt |
 | mirror_output | signoff/compmirror.toml | one output unit of a compensation mirror drawn onto the other first-stage drain in layout/compmirror.tcl (copy built with `make layout`) | LVS |
 | keep_or_clear | signoff/autonul.toml | the two arms of the decision in rtl/sar_cal.sv exchanged, so that the trial bit is kept when CMP = 1 and cleared when CMP = 0 | logic_bench |
-| trimdrive_sense | signoff/autonul.toml | bit 8's GA and GB outputs exchanged at the ports of circuits/trimdrive.spice, so that the bit steers the wrong way | offset_cal_mismatch, through the weights that the model takes from its block runs |
+| trimdrive_sense | signoff/autonul.toml | bit 8's GA and GB outputs exchanged at the ports of circuits/trimdrive.spice, so that the bit steers the wrong way | offset_cal_mismatch_short (samples 1 to 3 of offset_cal_mismatch), through the weights that the model takes from its block runs |
+| gain_tap | signoff/autonul.toml | the gain-32 tap switches of circuits/inswitch.spice wired to the gain-16 taps | gain32, the closed bench's gain at setting 32 |
 
 ## Calibration
 
@@ -176,72 +210,111 @@ extracted core at the corner or mismatch sample in question
 | Parameter | Block run |
 |---|---|
 | v0, w0 to w11 | follower offset at code 0 and at each bit alone |
-| bow_a, bow_b | least-squares bow from codes 1023, 2047, 3071, 3072 and 4095 |
+| u0 to u10 | follower offset at 2048 plus each lower bit, less that at 2048 |
+| bow_a, bow_b | least-squares bow from codes 1023, 1536 and 2047 |
 | a0, p1 | open-loop gain and pole, AC with the loop broken at the inverting input |
 | swing_low, swing_high | OUT - REF at the rails in detection |
 | vc | comparator offset, a bisection of seven STROBE edges in one transient |
 | shift, shift_slope | gain-32 offset less follower offset at codes 2048 and 3072, as a line in the follower offset |
 
-The residual at code c is v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with
-s(c) the sum of the weights of the set bits and g(x) = bow_a x |x|^0.5 +
-bow_b x |x|. The bow keeps the single-bit weights exact and bends the sum of
-several bits. In the detection clock OUT - REF = a0 v(c) (1 - exp(-p1 t)),
-clipped at the swing, and the comparator gives 1 above vc. The offset after
+A bit's step depends on what the collectors already carry. Once bit 11 loads
+LA, a lower bit moves the offset by u_i, which differs from its step w_i from
+code 0 by up to 13% at tt and 18.5% at ff_hot, and these steps add up to
+within a few uV. For a code with bit 11 the residual is therefore
+v(c) = v0 + w11 + sum of b_i u_i. Below 2048 it is
+v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
+weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|, which keeps
+the single-bit weights exact and bends the sum of several bits. In the
+whole run every final code, of the whole circuit and of the model, keeps bit
+11, and only the record's uniform draw reaches codes below 2048.
+
+The op-amp leaves its follower state when AZ falls. While CAL = 1 and
+AZ = 0, OUT - REF = a0 v(c) (1 - exp(-p1 t)), timed from the fall of AZ and
+clipped at the swing; otherwise OUT rests at REF + v(c). STROBE is evaluated
+after every other event of its time step, so an AZ edge on the same clock
+edge is seen first, and the comparator gives 1 above vc. The offset after
 calibration is v(code) plus the mode shift.
+
+The model bench prints offset_uv and the 25 us gain that it used, bow_fit_uv
+(the bow's worst residual at its three points) and check_uv, the worst
+difference between the model and the block runs at codes 2211 and 2688, which
+lie beside the calibrated codes and which the model is not built from. The
+project row model_check holds check_uv to half of w0 at every corner.
 
 The block deck instantiates the leaves in the order of circuits/autonul.spice,
 so that a mismatch sample draws the same values there as in the whole circuit.
 The agree bench (autonul/agree.py) runs the calib deck with the run's netlist
-first and the model at the same corner or sample, and prints error_uv, the
-difference of their signed offsets, and v0_difference_uv, the whole circuit's
-follower offset at code 0 in the reset clock before the first trial less the
-model's v0.
+first and the model at the same corner or sample. It prints:
 
-The 1000-offset record, after a whole run:
+| Figure | Meaning | Row |
+|---|---|---|
+| error_uv | model's offset after calibration less the whole circuit's, magnitude | model_agreement (60 uV, every corner), agree_samples (4 samples at tt) |
+| same_code_uv | model's offset at the whole circuit's final code less the whole circuit's offset | agree_same_code, agree_same_code_samples (+/-60 uV) |
+| v0_difference_uv | whole circuit's follower offset at code 0, read in the reset clock before the first trial, less the model's v0 | agree_v0, agree_v0_samples (+/-20 uV) |
+| code_difference | model's final code less the whole circuit's | none |
+
+Both searches stop within one search window below zero, so error_uv alone
+would pass a model whose v0 or weights are wrong. same_code_uv compares the
+two at the same code, and v0_difference_uv shows that the block runs draw the
+whole circuit's mismatch. code_difference has no limit, because in a
+sub-binary ladder nearly equal corrections can lie hundreds of codes apart.
+
+The offset record, after a whole run:
 
     make record
 
-draws v0 from the spread of the model bench's mismatch samples at tt with a
-fixed seed, keeps the nominal typical parameters, and writes doc/record.rst.
+calibrates two seeded draws of 1000 offsets at code 0 in the model with the
+nominal typical parameters. The first draws v0 from the spread of the model
+bench's mismatch samples at tt. The second spreads v0 evenly over 10 mV either
+side of the nominal v0, so that every bit is kept and cleared. Both print the
+fraction within 200 uV, each miss and the range of codes reached, and the
+record is written to doc/record.rst.
 
 ## Logic bench
 
 The logic bench runs rtl/sar_cal.sv inside the real-number model of the loop
 in Icarus (benches/logic_tb.sv), with the model parameters of the typical
-corner on the extracted core (tests/cases/model_parameters_tt.txt). It
+corner on the extracted core (tests/cases/model_parameters_tt.txt, from
+`signoff sim signoff/autonul.toml model --corner tt --samples 0`). It
 calibrates 407 offsets, spread over the correction window with its two ends
-and four values just outside it. Each code must equal that of a reference
-search in the testbench, which takes its decisions from the model's residual,
-gain and comparator offset 25 us into detection and never from CMP. For an
-offset inside the window the residual, less the comparator term, must lie
-within one search window below zero (50.5 uV, which is w0 at tt). An offset is inside the window when code 0 lies at or below the comparator threshold and code 4095 at or above it. DONE must
-rise 26 clocks after the first rising edge after reset release, CAL must stay
-high during the search, and CAL and AZ must stay low for six clocks after
-DONE. Five more runs assert reset in the middle of a search, from the
-synchroniser to the detection of bit 0, and check the reset values and the
-code of the search that follows.
+and four values just outside it. Five more runs assert reset in the middle of
+a search, from the synchroniser to the detection of bit 0, and check the reset
+values and the code of the search that follows. Each calibration checks:
+
+- the code against a reference search in the testbench, which takes its
+  decisions from the model's residual, gain and comparator offset 25 us into
+  detection and never from CMP;
+- for an offset inside the window (code 0 at or below the comparator
+  threshold and code 4095 at or above it), the residual less the comparator
+  term within one search window below zero (50.5 uV at tt);
+- DONE 26 clocks after the first rising edge after reset release, CAL high
+  during the search, and CAL and AZ low for six clocks after DONE;
+- for every bit, AZ high in the reset clock and low in the detection clock
+  with one fall at the detection edge, and STROBE rising once, exactly 25 us
+  after AZ falls, with no STROBE before bit 11 or after bit 0.
 
 The reset test (benches/logic_reset_tb.sv) starts with rst_n and CMP
 unknown, drives rst_n low at 1 ns and keeps CMP unknown with the clock
-running. It counts the output bits that are X or Z at six points: after the first rising and falling edges, in the second clock, just
-before release, just after release and just before the next rising edge.
+running. It counts the output bits that are X or Z at six points: after the
+first rising and falling edges, in the second clock, just before release, just
+after release and just before the next rising edge.
 
     signoff sim signoff/autonul.toml logic --corner tt
 
-| Figure | Clean RTL | keep_or_clear applied | Limit |
-|---|---|---|---|
-| failures | 0 | 818 | at most 0 |
-| unknown_outputs | 0 | 0 | at most 0 |
-| checks | 1647 | 1647 | |
-| offsets | 407 | 407 | |
+| RTL | failures | checks | Failed checks | Model code, offset_uv at tt |
+|---|---|---|---|---|
+| clean | 0 | 11948 | none | 2248, 24.2 |
+| keep_or_clear patch | 819 | 11948 | code 407, residual 407, reset 5 | 0, 25558 |
+| `assign az = !done;` | 10704 | 11948 | az 4944, strobe 4944, code 404, residual 407, reset 5 | 2306, 161.5 |
+| `assign strobe = detect;` | 5760 | 11948 | strobe 4944, code 404, residual 407, reset 5 | 4095, 23985 |
 
-Both columns were printed on 2026-12-24. The clean column is from the command
-above. The fault column is from `python3 -m autonul.logic` on a copy of the
-project with tests/faults/keep_or_clear.patch applied, where every code and
-residual check failed; the whole signoff run applies the same patch as the
-planted fault keep_or_clear. The phase of STROBE within the detection clock is
-not checked here, because the model's decision depends only on the sign of the
-residual; the calib bench's strobe_margin_us covers it on the transistors.
+unknown_outputs is 0 for every row. The clean row is from the command above
+and the others from the same benches on scratch copies of rtl/sar_cal.sv, run
+by hand with iverilog and vvp on 2026-12-24. The last two slips (AZ held high
+through the search, STROBE at the start of detection) are scratch runs only,
+not planted faults. The whole signoff run applies the keep_or_clear patch as
+the planted fault keep_or_clear. The model columns are from model/calibrate.sv
+with the same parameters.
 
 ## Calibration logic flow
 
@@ -265,11 +338,12 @@ signoff/autonul.toml runs the same script.
 
 The setup figure is the half-period path from cmp, whose delay counts from the
 falling edge that strobes the comparator. The worst hold path is the removal
-check of the search registers against the synchronised reset at the fast
-corner. The routed block has 133 cells (29 flip-flops, 8 clock buffers and 23
+check from the rst_n port to the first synchroniser flip-flop at the fast
+corner (0.233 ns), and the worst hold path inside the logic is trim[11] to
+itself (0.240 ns). The routed block has 133 cells (29 flip-flops, 8 clock buffers and 23
 repair buffers among them) besides 30 tap cells and the fillers, on a die of
-60 x 60 um with 61% of the core used. A run took 1 min 26 s of wall time on one
-thread.
+60 x 60 um with 61% of the core used. The run of 2026-12-24 printed cpu_s 142.4,
+the CPU time of the flow's tools on one thread.
 
 ## Documents
 
@@ -277,4 +351,4 @@ thread.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/crossings.rst: the crossing runs, with their command and what each printed.
 - doc/datasheet.rst: the datasheet, its tables written by doc/datasheet.py from the last whole run and its plots by doc/plots.py (`make datasheet`).
-- doc/record.rst: the model's 1000-offset record (`make record`).
+- doc/record.rst: the model's offset record, two draws of 1000 offsets (`make record`).
