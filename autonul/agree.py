@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from autonul import model
+from autonul.cputime import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits/autonul.spice"
@@ -93,7 +94,7 @@ def main():
         model_dir.mkdir(exist_ok=True)
         predicted, params = model.calibrate(model_dir, header, netlist)
         circuit_code = round(circuit["code"])
-        same_code = model.offset_at_code(model_dir, circuit_code)
+        _, same_code = model.at_code(model_dir, circuit_code)
     except (AgreeError, model.ModelError) as error:
         sys.exit(f"agree: {error}")
     error_uv = abs(predicted["offset_signed_uv"] - circuit["offset_signed_uv"])
@@ -106,7 +107,7 @@ def main():
     print(f"circuit_code = {circuit_code}")
     print(f"model_code = {predicted['code']:.0f}")
     print(f"circuit_done_ms = {circuit['done_ms']:.6g}")
-    print(f"cpu_s = {model.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,15 @@
-"""Run a command and print the CPU time of it and every process that it waited for."""
+"""CPU time of a process and of every process that it waited for, and a wrapper that prints it for a command."""
 
 import resource
 import subprocess
 import sys
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -12,8 +19,7 @@ def main():
         result = subprocess.run(sys.argv[1:])
     except OSError as error:
         sys.exit(f"cputime: cannot run {sys.argv[1]}: {error.strerror}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     sys.exit(result.returncode)
 
 

@@ -1,9 +1,10 @@
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from autonul.cputime import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests/cases/model_parameters_tt.txt"
@@ -93,8 +94,7 @@ def main():
         print(line, file=sys.stderr)
     for name in ORDER:
         print(f"{name} = {figures[name]}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

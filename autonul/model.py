@@ -8,11 +8,11 @@ model sees the extracted core and the sample's mismatch.
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
+from autonul.cputime import cpu_seconds
 from autonul.trimgap import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,21 +251,9 @@ def at_code(run_dir, code):
     return figures["fixed_residual_uv"] * 1e-6, figures["fixed_offset_signed_uv"] * 1e-6
 
 
-def offset_at_code(run_dir, code):
-    """The model's offset after calibration at a code that another run chose, in volts."""
-    return at_code(run_dir, code)[1]
-
-
 def check_error(run_dir, points):
     """Worst difference between the model and the block runs at the check codes, in volts."""
     return max(abs(at_code(run_dir, code)[0] - points[f"follower_{code}"]) for code in CHECK_CODES)
-
-
-def cpu_seconds():
-    """CPU time of this process and of every simulator run that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def calibrate(run_dir, header, netlist):

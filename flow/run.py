@@ -2,13 +2,16 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from autonul.cputime import cpu_seconds  # noqa: E402
+
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 WORK = ROOT / "build" / "flow"
@@ -113,5 +116,4 @@ for corner in corners:
 print(f"violations = {drc + antennas}")
 print(f"setup_slack_ns = {min(setup):.4f}")
 print(f"hold_slack_ns = {min(hold):.4f}")
-children = resource.getrusage(resource.RUSAGE_CHILDREN)
-print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+print(f"cpu_s = {cpu_seconds():.1f}")

@@ -220,7 +220,8 @@ extracted core at the corner or mismatch sample in question
 A bit's step depends on what the collectors already carry. Once bit 11 loads
 LA, a lower bit moves the offset by u_i, which differs from its step w_i from
 code 0 by up to 13% at tt and 18.5% at ff_hot, and these steps add up to
-within a few uV. For a code with bit 11 the residual is therefore
+within a few uV (scratch block runs of the nominal extracted core with more
+codes, doc/failures.rst). For a code with bit 11 the residual is therefore
 v(c) = v0 + w11 + sum of b_i u_i. Below 2048 it is
 v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
 weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|, which keeps
@@ -342,7 +343,7 @@ check from the rst_n port to the first synchroniser flip-flop at the fast
 corner (0.233 ns), and the worst hold path inside the logic is trim[11] to
 itself (0.240 ns). The routed block has 133 cells (29 flip-flops, 8 clock buffers and 23
 repair buffers among them) besides 30 tap cells and the fillers, on a die of
-60 x 60 um with 61% of the core used. The run of 2026-12-24 printed cpu_s 142.4,
+60 x 60 um with 61% of the core used. The `make flow` run of 2026-12-24 printed cpu_s 152.6,
 the CPU time of the flow's tools on one thread.
 
 ## Documents
