@@ -17,7 +17,7 @@ MOS_TOTAL = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__\w+$")
 RESISTOR_TOTAL = re.compile(r"^onoise_(?P<path>r.+|r\w*)$")
 PART = re.compile(r"(\.msky130_fd_pr__\w+\.\w+|_thermal|_1overf)$")
 
-TRIM_PATH = {"xlad", "xcol", "xmir", "xdrv"}
+TRIM_PATH = {"xgm", "xlad", "xcol", "xmir", "xdrv"}
 PLATE = {"rplate1", "rplate2", "rplate3", "rplate4", "rref", "rload"}
 GROUPS = ("pair", "load", "degeneration", "stage2", "bias", "switches", "network",
           "plate", "trim_path", "other")

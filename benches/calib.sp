@@ -2,25 +2,35 @@ Autonul calibration at gain 32, inputs at REF through the Hall plate model
 
 * The 1 mV step at 1.5 ms measures the gain in the same run. The clock keeps running.
 .param step_at = 1.5m
+.param ramp = 10u
 .param clock_pulses = 0
 .include whole.inc
 
 .control
 set num_threads=1
-save v(out) v(ref) v(done) v(rst_n) v(xdut.strobe) v(xdut.clkbuf) v(xdut.xcmp.lp) v(xdut.xcmp.lm)
+save v(vdd) v(xdut.vbt) v(out) v(ref) v(done) v(rst_n) v(xdut.strobe) v(xdut.clkbuf) v(xdut.xcmp.lp) v(xdut.xcmp.lm)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
 tran 50n 1.7m 0 200n
 
 * WAVEFORMS FOR THE DATASHEET
 set wr_singlescale
 set wr_vecnames
-wrdata calib_wave.txt v(out) v(ref) v(done) v(xdut.strobe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+wrdata calib_wave.txt v(out) v(ref) v(done) v(xdut.strobe) v(vdd) v(xdut.vbt) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
 
 meas tran t_release when v(rst_n)=half rise=1
 meas tran t_done when v(done)=half rise=1
 let done_ms = (t_done - t_release) * 1e3
 echo "done_ms = $&done_ms"
+
+* GMREF START-UP
+* time from the start of the supply ramp until VBT stays within 5 mV of its value
+* at DONE, up to the reset release at 60 us. Later trim edges kick VBT for a few us.
+meas tran vbt_done find v(xdut.vbt) at=$&t_done
+let vbt_error = abs(v(xdut.vbt) - vbt_done)
+meas tran gmref_settle when vbt_error=5m fall=last to=60u
+let gmref_settle_us = gmref_settle * 1e6
+echo "gmref_settle_us = $&gmref_settle_us"
 
 * offset 100 us after DONE, gain from the step
 let t_read = t_done + 100u

@@ -7,6 +7,7 @@ Autonul op-amp as a unity-gain follower, loop gain by double injection
 .include ../circuits/ladder.spice
 .include ../circuits/collectors.spice
 .include ../circuits/compmirror.spice
+.include ../circuits/gmref.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -30,18 +31,12 @@ rtrim8 trimhi trim8 1k
 rtrim9 0 trim9 1k
 rtrim10 0 trim10 1k
 rtrim11 trimhi trim11 1k
-xdrv vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
-+ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 trimdrive
 
 * PLAIN FOLLOWER
 * The probe sits between the output and the inverting input. vprobe carries
 * the voltage injection and iprobe the current injection.
 xamp vdd 0 ref fb out ibias vbp d1 d2 opamp
-xlad vdd 0 vbp ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
-+ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 la lb ladder
-xcol 0 la lb ma mb collectors
-xmir vdd ma mb d1 d2 compmirror
+.include trimpath.inc
 vprobe fb out dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 cload out 0 10p
@@ -50,7 +45,8 @@ rload out 0 20k
 * FOLLOWER THROUGH THE RESET SWITCH
 * CAL = 1 and AZ = 1 close AP to REF and AM to the output through the real switches.
 xampz vdd 0 apz amz outz ibiasz vbpz d1z d2z opamp
-xladz vdd 0 vbpz ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
+xgmz vdd 0 vbpz ref vbtz gmref
+xladz vdd 0 vbtz ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
 + gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 laz lbz ladder
 xcolz 0 laz lbz maz mbz collectors
 xmirz vdd maz mbz d1z d2z compmirror

@@ -10,6 +10,7 @@ Autonul amplifier input-referred noise at gain 32
 .include ../circuits/ladder.spice
 .include ../circuits/collectors.spice
 .include ../circuits/compmirror.spice
+.include ../circuits/gmref.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -52,13 +53,7 @@ rtrim11 trimhi trim11 1k
 xfb 0 inp sensen ref out pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 fbnet
 xsw vdd 0 g0 g1 cal az pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 ref out ap am inswitch
 xamp vdd 0 ap am out ibias vbp d1 d2 opamp
-xdrv vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
-+ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 trimdrive
-xlad vdd 0 vbp ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
-+ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 la lb ladder
-xcol 0 la lb ma mb collectors
-xmir vdd ma mb d1 d2 compmirror
+.include trimpath.inc
 cload out 0 10p
 rload out 0 20k
 

@@ -25,6 +25,14 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
   let offset_$code = v(out) - v(ref)
   print offset_$code >> trim_points.txt
 
+  * GMREF CURRENTS
+  if $code = 0
+    let gmref_idd = (@m.xgm.xmt.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xpd.msky130_fd_pr__pfet_01v8[id]) * 1e6
+    let divider = abs(@r.xgm.xrx1.x0.rbody[i]) * 1e6
+    echo "gmref_idd_ua = $&gmref_idd"
+    echo "gmref_divider_ua = $&divider"
+  end
+
   * HEADROOM AT THE ENDS
   if $code = 0 or $code = 4095
     let ladder_vsd = v(vdd) - v(xlad.n11)
@@ -35,6 +43,14 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
     echo "collector_vds_min_code{$code}_v = $&collector_vds_min"
     echo "collector_gate_max_code{$code}_v = $&collector_gate_max"
     echo "mirror_vsd_min_code{$code}_v = $&mirror_vsd_min"
+    let replica_vsd_a = v(xgm.cs) - v(xgm.na)
+    let replica_vsd_b = v(xgm.cs) - v(xgm.nb)
+    let vbt = v(vbt)
+    let ladder_bias = @m.xgm.xpd.msky130_fd_pr__pfet_01v8[id] * 1e6
+    echo "ladder_bias_code{$code}_ua = $&ladder_bias"
+    echo "replica_vsd_a_code{$code}_v = $&replica_vsd_a"
+    echo "replica_vsd_b_code{$code}_v = $&replica_vsd_b"
+    echo "vbt_code{$code}_v = $&vbt"
   end
 end
 

@@ -3,6 +3,7 @@
 * LEAF BLOCKS AND TOP LEVEL
 .include ../circuits/opamp.spice
 .include ../circuits/compmirror.spice
+.include ../circuits/gmref.spice
 .include ../circuits/ladder.spice
 .include ../circuits/collectors.spice
 .include ../circuits/trimdrive.spice
@@ -19,7 +20,7 @@
 
 * SUPPLIES AND REFERENCES
 .csparam half = {vdd/2}
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vrefsrc refsrc 0 0.70
 rref refsrc ref 100
 ibias ibias 0 10u

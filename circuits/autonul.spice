@@ -11,10 +11,11 @@ xsw VDD VSS G0 G1 CAL AZ PT4 PT8 PT16 PT32 NT4 NT8 NT16 NT32 REF OUT AP AM inswi
 xamp VDD VSS AP AM OUT IBIAS VBP D1 D2 opamp
 
 * TRIM PATH
+xgm VDD VSS VBP REF VBT gmref
 xdrv VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11
 + GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GA9 GA10 GA11
 + GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 trimdrive
-xlad VDD VSS VBP GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GA9 GA10 GA11
+xlad VDD VSS VBT GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GA9 GA10 GA11
 + GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 LA LB ladder
 xcol VSS LA LB MA MB collectors
 xmir VDD MA MB D1 D2 compmirror

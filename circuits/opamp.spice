@@ -28,20 +28,24 @@ XML1 D1 D1 S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=6
 XML2 D1 D1 S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XML3 D2 D1 S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XML4 D2 D1 S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 7.5 kOhm, 0.1 V at 14 uA (0.14 V hot with res high), gm R near 2.
-* D1 must stay 0.15 V under the pair's common source, which falls to 0.9 V at 125 C.
-XRL1 S1 VSS VSS sky130_fd_pr__res_high_po_2p85 l=63.42
-XRL2 S2 VSS VSS sky130_fd_pr__res_high_po_2p85 l=63.42
+* 12 kOhm, 0.16 V at 13 uA (0.22 V hot with res high), gm R near 3 against the
+* load's flicker. D1 must stay 0.15 V under the pair's common source, which falls
+* to 0.9 V at 125 C.
+XRL1 S1 VSS VSS sky130_fd_pr__res_high_po_2p85 l=101.5
+XRL2 S2 VSS VSS sky130_fd_pr__res_high_po_2p85 l=101.5
 
 * SECOND STAGE
-* 115 uA at OUT = 0.70 V, wide so that D2 sits within 50 mV of D1 and gm2 reaches 2 mS
-XMN2 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* 115 uA at OUT = 0.70 V. W/L 64 lifts D2 toward D1 over the 12 kOhm degeneration,
+* which sets the systematic offset and its drift after a 27 C calibration
+* (35 uV nominal at tt against 241 uV at W = 80). gm2 is still 1 mS.
+XMN2 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * 75 fingers of the bias unit, 150 uA
 XMP2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=300 L=1 nf=75 ad=44.08 as=44.08 pd=326.04 ps=326.04
 
 * COMPENSATION
-* 2.4 pF, GBW 11 MHz at tt, gain-32 bandwidth above 200 kHz at ss 125 C with cap high
-XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
+* 2.4 pF, GBW 11 MHz at tt, gain-32 bandwidth above 200 kHz at ss 125 C with cap high.
+* The metal3 bottom plate (second terminal) is on OUT, away from the substrate noise at CZ.
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 * nulling resistor 4.4 kOhm against 1/gm2 of 0.5 kOhm, zero near p2
 XRZ CZ D2 VSS sky130_fd_pr__res_high_po_1p41 l=17.65
 

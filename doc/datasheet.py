@@ -248,12 +248,46 @@ def drift_summary(drift):
     return list_table(["Figure (uV)", "Least", "Sample", "Greatest", "Sample"], rows)
 
 
-def drift_samples(drift):
-    rows = [[str(settings.get("sample", corner)), figures["code"], figures["cal_offset_uv"],
-             figures["drift_cold_uv"], figures["drift_hot_uv"], figures["drift_uv"]]
+def drift_samples(drift, trim):
+    """Drift of each run beside the untrimmed offset that the trim bench reads for the same draw."""
+    untrimmed = {(corner, settings.get("sample")): figures["untrimmed_mv"]
+                 for corner, settings, figures in trim if settings.get("temp", 27) == 27}
+    rows = [[corner, str(settings.get("sample", "nominal")),
+             untrimmed.get((corner, settings.get("sample")), "not run"), figures["code"],
+             figures["cal_offset_uv"], figures["drift_cold_uv"], figures["drift_hot_uv"], figures["drift_uv"]]
             for corner, settings, figures in sample_order(drift)]
-    return list_table(["Sample", "Code", "Offset magnitude at 27 C (uV)", "Change at -40 C (uV)",
-                       "Change at 125 C (uV)", "Worst (uV)"], rows)
+    return list_table(["Corner", "Sample", "Untrimmed offset (mV)", "Code", "Offset magnitude at 27 C (uV)",
+                       "Change at -40 C (uV)", "Change at 125 C (uV)", "Worst (uV)"], rows)
+
+
+SPAN_FIGURES = ["range_mv", "ladder_bias_code0_ua", "gmref_idd_ua", "gmref_divider_ua"]
+
+
+def span_table(trim, corners):
+    """Correction half span, ladder bias and gmref's currents of the nominal trim runs by temperature."""
+    rows = []
+    for corner in corners:
+        mine = sorted((settings["temp"], figures) for name, settings, figures in trim
+                      if name == corner and "temp" in settings)
+        rows += [[corner, str(temp)] + [figures[name] for name in SPAN_FIGURES] for temp, figures in mine]
+    if not rows:
+        raise DatasheetError("no nominal trim run at any temperature")
+    return list_table(["Corner", "Temperature (C)", "Half span (mV)", "Ladder bias (uA)",
+                       "gmref supply (uA)", "Divider from REF (uA)"], rows)
+
+
+def startup_table(calib, supply, corners):
+    """Time for VBT to settle within 5 mV after the supply ramp, in calib (10 us ramp) and supply (50 us)."""
+    rows = []
+    for corner in corners:
+        for bench, ramp, runs in (("calib", "10", calib), ("supply", "50", supply)):
+            values = [figures["gmref_settle_us"] for name, settings, figures in runs
+                      if name == corner and "sample" not in settings]
+            if values:
+                rows.append([corner, bench, ramp] + list(spread(values)))
+    if not rows:
+        raise DatasheetError("no calib or supply run reports gmref_settle_us")
+    return list_table(["Corner", "Bench", "Supply ramp (us)", "Least (us)", "Greatest (us)"], rows)
 
 
 GAINS = (4, 8, 16, 32)
@@ -309,8 +343,9 @@ def blocks(spec, config_path=results.CONFIG):
         raise DatasheetError(f"{table_path}: {error}") from None
     corners = corner_names(config_path)
 
-    trim = bench_runs(spec, "trim", ["untrimmed_mv"])
-    calib = bench_runs(spec, "calib", ["offset_signed_uv", "gain"])
+    trim = bench_runs(spec, "trim", ["untrimmed_mv"] + SPAN_FIGURES)
+    calib = bench_runs(spec, "calib", ["offset_signed_uv", "gain", "gmref_settle_us"])
+    supply = bench_runs(spec, "supply", ["gmref_settle_us"])
     closed = bench_runs(spec, "closed", [f"gain{gain}" for gain in GAINS])
     if (spec / "model").is_dir() or not not_run(rows, sources, results.SOURCE["model"]):
         model = bench_runs(spec, "model", ["offset_signed_uv"])
@@ -318,7 +353,7 @@ def blocks(spec, config_path=results.CONFIG):
         model = None
     drift = bench_runs(spec, "drift", ["code", "cal_offset_uv", "drift_cold_uv", "drift_hot_uv", "drift_uv"])
     noise = bench_runs(spec, "noise", ["vn_nv"] + [f"{group}_nv" for group in GROUPS])
-    for runs in (trim, calib, closed, model or [], drift, noise):
+    for runs in (trim, calib, supply, closed, model or [], drift, noise):
         strays = sorted({corner for corner, _, _ in runs} - set(corners))
         if strays:
             raise DatasheetError(f"runs at corners that the configuration does not have: {', '.join(strays)}")
@@ -336,7 +371,9 @@ def blocks(spec, config_path=results.CONFIG):
         "after_trim": after_trim(calib, model, corners),
         "typical_samples": typical_samples(trim, calib, model, TYPICAL),
         "drift_summary": drift_summary(drift),
-        "drift_samples": drift_samples(drift),
+        "drift_samples": drift_samples(drift, trim),
+        "span": span_table(trim, corners),
+        "gmref_startup": startup_table(calib, supply, corners),
         "noise": noise_table(noise, corners),
     }
 

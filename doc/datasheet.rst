@@ -42,7 +42,7 @@ Block diagram
                                               collectors (NMOS diodes LA, LB)   CLK, RST_N in
                                                       ^      ^                 TRIM[11:0], DONE out
                                                LA     |      |    LB                 |
-                               VBP (4 uA) ----> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
+                 VBP -> gmref -> VBT (2.8 uA) -> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
 
 The op-amp, compensation mirrors, ladder and collectors are drawn in Magic.
 Every other block is a hand-written schematic, and sar_cal is SystemVerilog.
@@ -142,58 +142,58 @@ factor of 2:
      - Setting 32
    * - tt
      - -40
-     - 3.98359
-     - 7.94388
-     - 15.7952
-     - 31.2766
+     - 3.98281
+     - 7.94079
+     - 15.7829
+     - 31.2287
    * - tt
      - 27
-     - 3.99174
-     - 7.97199
-     - 15.888
-     - 31.5657
+     - 3.99077
+     - 7.96783
+     - 15.8709
+     - 31.4975
    * - tt
      - 125
-     - 4.00876
-     - 8.0293
-     - 16.0752
-     - 32.147
+     - 4.00725
+     - 8.02041
+     - 16.034
+     - 31.9712
    * - ss_cold
      - -40
-     - 4.00834
-     - 8.03166
-     - 16.1197
-     - 32.5062
+     - 4.00765
+     - 8.02864
+     - 16.107
+     - 32.454
    * - ss_cold
      - 27
-     - 4.01561
-     - 8.05767
-     - 16.2079
-     - 32.7899
+     - 4.01469
+     - 8.05369
+     - 16.1913
+     - 32.7208
    * - ss_cold
      - 125
-     - 4.03162
-     - 8.11289
-     - 16.3927
-     - 33.3841
+     - 4.03105
+     - 8.10795
+     - 16.3672
+     - 33.2673
    * - ff_hot
      - -40
-     - 3.94808
-     - 7.81848
-     - 15.3431
-     - 29.6505
+     - 3.94728
+     - 7.81539
+     - 15.3313
+     - 29.6068
    * - ff_hot
      - 27
-     - 3.95686
-     - 7.84826
-     - 15.4394
-     - 29.9399
+     - 3.95555
+     - 7.84312
+     - 15.4196
+     - 29.8658
    * - ff_hot
      - 125
-     - 3.97444
-     - 7.90569
-     - 15.6201
-     - 30.4694
+     - 3.96708
+     - 7.87913
+     - 15.5216
+     - 30.1061
 
 .. end gains
 
@@ -212,17 +212,17 @@ project row within 15% of 32:
      - Least of samples
      - Greatest of samples
    * - tt
-     - 31.558
+     - 31.4865
      - 8
-     - 31.0348
-     - 31.9957
+     - 30.9812
+     - 31.9294
    * - ss_cold
-     - 32.4953
+     - 32.4403
      - none
      -
      -
    * - ff_hot
-     - 30.4436
+     - 30.0805
      - none
      -
      -
@@ -313,7 +313,7 @@ Electrical characteristics
 --------------------------
 
 Every transistor bench simulates the opamp, compmirror, ladder and
-collectors as extracted from their layouts (capacitance only), and
+collectors as extracted from their layouts (capacitance only), and gmref,
 trimdrive, fbnet, inswitch, comparator and digbuf as schematics. The Status
 column calls this the extracted core. Rows from the real-number model, the
 logic bench and the OpenROAD flow name that source instead.
@@ -347,19 +347,19 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - Status
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit)
      - at most 200
-     - 27.112
+     - 13.333
      - uV
      - tt
-     - 27.112
-     - 27.112
+     - 13.333
+     - 13.333
      - met, extracted core
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core)
      - at most 200
-     - 51.518
+     - 13.333
      - uV
-     - ff_hot
-     - 0.57547
-     - 51.518
+     - tt
+     - 0.23736
+     - 13.333
      - met, extracted core
    * - Done flag after reset release (whole circuit)
      - at most 1.5
@@ -371,92 +371,92 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, extracted core
    * - Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset)
      - at most 200
-     - 45.846
+     - 41.321
      - uV
-     - tt sample 6
-     - 0.718
-     - 45.846
+     - tt sample 29
+     - 0.9262
+     - 41.321
      - met, model
    * - Model offset after calibration against the whole circuit at the same corner
      - at most 60
-     - 4.5442
+     - 0.82605
      - uV
      - ff_hot
-     - 1.3515
-     - 4.5442
+     - 0.61346
+     - 0.82605
      - met, model against the extracted core
    * - Correction range, half span, input-referred
      - at least 10
-     - 19.027
+     - 14.825
      - mV
      - ss_cold temp=-40
-     - 19.027
-     - 29.966
+     - 14.825
+     - 17.771
      - met, extracted core
    * - Distance from zero to the nearer end of the correction window, every sample
      - at least 0
-     - 15.639
+     - 9.8335
      - mV
-     - ss_cold sample 14
-     - 15.639
-     - 31.594
+     - ss_cold sample 3
+     - 9.8335
+     - 19.09
      - met, extracted core
    * - Largest gap between sorted correction values, input-referred
      - at most 80
-     - 54.624
+     - 35.708
      - uV
      - ff_hot temp=27
-     - 38.43
-     - 54.624
+     - 29.652
+     - 35.708
      - met, extracted core
    * - Largest gap between sorted correction values, every sample
      - at most 80
-     - 55.33
+     - 38.462
      - uV
-     - tt sample 17
-     - 34.573
-     - 55.33
+     - tt sample 24
+     - 22.089
+     - 38.462
      - met, extracted core
    * - Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core)
      - at least 200
-     - 247.22
+     - 246.47
      - kHz
      - ss_cold temp=125
-     - 247.22
-     - 461.8
+     - 246.47
+     - 464.13
      - met, extracted core
    * - Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core)
      - at least 50
-     - 67.165
+     - 62.66
      - deg
      - ff_hot temp=125
-     - 67.165
-     - 86.173
+     - 62.66
+     - 80.946
      - met, extracted core
    * - Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm
      - at least 50
-     - 73.489
+     - 71.643
      - deg
-     - ff_hot gain=4 temp=125
-     - 73.489
-     - 90.314
+     - ff_hot gain=4 temp=-40
+     - 71.643
+     - 90.438
      - met, extracted core
    * - Supply current with the clock stopped, after calibration
      - at most 0.3
-     - 0.19637
+     - 0.20097
      - mA
      - tt
-     - 0.19637
-     - 0.19637
+     - 0.20097
+     - 0.20097
      - met, extracted core
    * - Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis)
      - at most 35
-     - 48.789
+     - 34.716
      - nV/rtHz
      - ff_hot
-     - 34.497
-     - 48.789
-     - missed, extracted core (stretch)
+     - 24.313
+     - 34.716
+     - met, extracted core (stretch)
    * - Failed checks of the self-checking Icarus bench of the calibration state machine against the model
      - at most 0
      - 0
@@ -497,125 +497,133 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - 0.233
      - 0.233
      - met, flow
-   * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit
-     - no limit
-     - 57.358
+   * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches)
+     - at most 100
+     - 178.38
      - uV
-     - tt sample 1
-     - 17.811
-     - 314.05
-     - measured, extracted core (stretch)
+     - tt sample 4
+     - 14.819
+     - 178.38
+     - missed, extracted core (stretch)
+   * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners
+     - at most 100
+     - 58.973
+     - uV
+     - ff_hot
+     - 32.107
+     - 58.973
+     - met, extracted core
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit)
      - at most 200
-     - 46.308
+     - 36.102
      - uV
-     - tt sample 6
-     - 13.269
-     - 46.308
+     - tt sample 2
+     - 3.4141
+     - 36.102
      - met, extracted core
    * - Model offset after calibration against the whole circuit, every mismatch sample at the typical corner
      - at most 60
-     - 4.0752
+     - 4.0066
      - uV
-     - tt sample 3
-     - 0.9765
-     - 4.0752
+     - tt sample 4
+     - 0.8024
+     - 4.0066
      - met, model against the extracted core
    * - Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 3.4, at most 4.6
-     - 3.9481
+     - 3.9473
      -
      - ff_hot temp=-40
-     - 3.9481
-     - 4.0316
+     - 3.9473
+     - 4.031
      - met, extracted core
    * - Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 6.8, at most 9.2
-     - 7.8185
+     - 7.8154
      -
      - ff_hot temp=-40
-     - 7.8185
-     - 8.1129
+     - 7.8154
+     - 8.108
      - met, extracted core
    * - Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 13.6, at most 18.4
-     - 15.343
+     - 15.331
      -
      - ff_hot temp=-40
-     - 15.343
-     - 16.393
+     - 15.331
+     - 16.367
      - met, extracted core
    * - Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 27.2, at most 36.8
-     - 29.651
+     - 29.607
      -
      - ff_hot temp=-40
-     - 29.651
-     - 33.384
+     - 29.607
+     - 33.267
      - met, extracted core
    * - Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it
      - at least 27.2, at most 36.8
-     - 30.444
+     - 30.081
      -
      - ff_hot
-     - 30.444
-     - 32.495
+     - 30.081
+     - 32.44
      - met, extracted core
    * - Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions
      - at least 20
-     - 24.974
+     - 24.971
      - us
      - ss_cold
-     - 24.974
+     - 24.971
      - 24.987
      - met, extracted core
    * - Model offset at the whole circuit's final code less the whole circuit's offset
      - at least -60, at most 60
-     - 4.5442
+     - -0.82605
      - uV
      - ff_hot
-     - 1.3515
-     - 4.5442
+     - -0.82605
+     - 0.721
      - met, model against the extracted core
    * - Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner
      - at least -60, at most 60
-     - 4.0752
+     - -4.0066
      - uV
-     - tt sample 3
-     - -0.9765
-     - 4.0752
+     - tt sample 4
+     - -4.0066
+     - 2.7492
      - met, model against the extracted core
    * - Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values
      - at least -20, at most 20
-     - 1.6094
+     - 0.68212
      - uV
      - tt
-     - 0.015406
-     - 1.6094
+     - 0.24191
+     - 0.68212
      - met, model against the extracted core
    * - Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner
      - at least -20, at most 20
-     - 1.6332
+     - 0.65294
      - uV
-     - tt sample 4
-     - 1.5445
-     - 1.6332
+     - tt sample 3
+     - 0.6282
+     - 0.65294
      - met, model against the extracted core
    * - Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0
      - at most 0.5
-     - 0.098614
+     - 0.074748
      -
      - ss_cold
-     - 0.066328
-     - 0.098614
+     - 0.0288
+     - 0.074748
      - met, model
    * - Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner
      - at most 200
-     - 23.493
+     - 35.299
      - uV
-     - tt sample 1
-     - 9.1938
-     - 23.493
+     - tt sample 2
+     - 3.1955
+     - 35.299
      - met, model
 
 .. end characteristics
@@ -702,26 +710,26 @@ samples:
      - Least of samples
      - Greatest of samples
    * - tt
-     - -0.5300
-     - -0.5246
-     - -0.5381
+     - -0.6435
+     - -0.5606
+     - -0.5225
      - 30
-     - -2.1830
-     - 1.2536
+     - -2.3462
+     - 0.7522
    * - ss_cold
-     - -0.5958
-     - -0.6218
-     - -0.6305
+     - -0.7734
+     - -0.7234
+     - -0.6851
      - 30
-     - -2.2158
-     - 1.2244
+     - -2.5762
+     - 0.5207
    * - ff_hot
-     - -0.4024
-     - -0.3885
-     - -0.4138
+     - -0.4408
+     - -0.3413
+     - -0.2317
      - 30
-     - -2.1092
-     - 1.3586
+     - -2.0267
+     - 1.1652
 
 .. end before_trim
 
@@ -742,42 +750,42 @@ Offset after trim in uV, signed:
    * - tt
      - calib
      - extracted core
-     - -27.112
+     - -13.3327
      - 8
-     - -46.3077
-     - -13.269
+     - -36.1015
+     - -3.41406
    * - tt
      - model
      - model
-     - -24.173
+     - -12.6117
      - 30
-     - -45.8462
-     - 5.8224
+     - -41.3206
+     - 4.8068
    * - ss_cold
      - calib
      - extracted core
-     - -0.575468
+     - -0.237359
      - none
      -
      -
    * - ss_cold
      - model
      - model
-     - 0.776
+     - 0.3761
      - none
      -
      -
    * - ff_hot
      - calib
      - extracted core
-     - -51.5182
+     - -4.52785
      - none
      -
      -
    * - ff_hot
      - model
      - model
-     - -46.974
+     - -5.3539
      - none
      -
      -
@@ -796,138 +804,262 @@ Each mismatch sample at tt:
      - After trim (uV), calib
      - After trim (uV), model
    * - 1
-     - -0.4351
-     - -22.5162
-     - -23.4927
+     - 0.0570
+     - -5.7605
+     - -3.1955
    * - 2
-     - 0.2277
-     - -18.6588
-     - -17.3174
+     - -0.5273
+     - -36.1015
+     - -35.2991
    * - 3
-     - -0.2629
-     - -13.269
-     - -9.1938
+     - -1.2052
+     - -17.1878
+     - -14.4386
    * - 4
-     - -0.6053
-     - -16.7704
-     - -15.2679
+     - -1.8145
+     - -3.41406
+     - -7.4207
    * - 5
-     - 0.8136
-     - -34.0706
-     - -32.3054
+     - -0.4481
+     - -4.63362
+     - -2.9482
    * - 6
-     - -0.1318
-     - -46.3077
-     - -45.8462
+     - -1.4240
+     - -8.69773
+     - -3.9287
    * - 7
-     - 1.2536
-     - -16.3947
-     - -13.0637
+     - 0.2994
+     - -12.1448
+     - -12.2138
    * - 8
-     - -0.3403
-     - -22.4536
-     - -9.0347
+     - -0.3048
+     - -14.8369
+     - -15.2979
    * - 9
-     - -0.5835
+     - -0.1616
      - not run
-     - -10.7819
+     - -24.5449
    * - 10
-     - -0.2109
+     - -2.3462
      - not run
-     - -16.6585
+     - -19.5216
    * - 11
-     - -0.4131
+     - -0.7321
      - not run
-     - 5.8224
+     - -2.7844
    * - 12
-     - -0.1964
+     - -0.1245
      - not run
-     - -14.7811
+     - -14.1106
    * - 13
-     - -1.1677
+     - -1.0883
      - not run
-     - -2.7128
+     - -22.5187
    * - 14
-     - -2.1830
+     - -0.5618
      - not run
-     - -15.3413
+     - -16.6553
    * - 15
-     - -1.0591
+     - -1.9093
      - not run
-     - -40.2367
+     - -8.3444
    * - 16
-     - -1.1099
+     - -1.0287
      - not run
-     - -35.1958
+     - -14.6997
    * - 17
-     - 0.4322
+     - -0.8278
      - not run
-     - -25.4075
+     - -13.8439
    * - 18
-     - 0.5223
+     - -1.9626
      - not run
-     - -31.7844
+     - -28.0347
    * - 19
-     - -0.1408
+     - -0.9328
      - not run
-     - -35.7855
+     - -33.0378
    * - 20
-     - -0.2162
+     - 0.7522
      - not run
-     - -0.718
+     - -33.6216
    * - 21
-     - -0.3281
+     - 0.0138
      - not run
-     - -22.8071
+     - 4.8068
    * - 22
-     - 0.5960
+     - -1.2525
      - not run
-     - -35.0757
+     - 4.2662
    * - 23
-     - -0.4833
+     - -2.2992
      - not run
-     - -34.5961
+     - -0.9262
    * - 24
-     - -0.9502
+     - -1.8912
      - not run
-     - -7.6427
+     - -6.7731
    * - 25
-     - 0.1438
+     - 0.1520
      - not run
-     - -10.978
+     - -5.0386
    * - 26
-     - 0.0468
+     - -0.2911
      - not run
-     - -7.8911
+     - -26.1927
    * - 27
-     - -0.5690
+     - -0.7573
      - not run
-     - -18.9308
+     - -8.979
    * - 28
-     - -0.8952
+     - -0.3164
      - not run
-     - -26.3905
+     - -13.6055
    * - 29
-     - -0.7822
+     - -0.2047
      - not run
-     - -15.4263
+     - -41.3206
    * - 30
-     - 0.6874
+     - 0.1515
      - not run
-     - -14.2934
+     - -29.4461
 
 .. end typical_samples
+
+Correction span and gmref
+-------------------------
+
+The correction in volts is the ladder's current difference divided by gm1.
+gmref biases the ladder from a replica of one pair unit of the op-amp, with
+its tail at the input pair's current density and its gates 1/34 of REF
+apart, so the ladder current follows gm1 over process, supply and
+temperature and the half span stays near 16 mV. The replica's own offset
+scales the span of each mismatch sample, which the trim_cover row absorbs.
+The trim bench prints the half span, the ladder bias at code 0 (the current
+of gmref's PMOS diode, which the ladder source mirrors), gmref's supply
+current and the current that its divider draws from REF.
+
+.. begin span
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Half span (mV)
+     - Ladder bias (uA)
+     - gmref supply (uA)
+     - Divider from REF (uA)
+   * - tt
+     - -40
+     - 15.8084
+     - 3.19062
+     - 9.04167
+     - 0.846635
+   * - tt
+     - 27
+     - 16.3416
+     - 2.76861
+     - 8.67368
+     - 0.822891
+   * - tt
+     - 125
+     - 17.0298
+     - 2.4643
+     - 8.43344
+     - 0.775981
+   * - ss_cold
+     - -40
+     - 14.8255
+     - 3.16751
+     - 8.91889
+     - 0.755662
+   * - ss_cold
+     - 27
+     - 15.4894
+     - 2.77019
+     - 8.61911
+     - 0.734467
+   * - ss_cold
+     - 125
+     - 16.2797
+     - 2.47339
+     - 8.40465
+     - 0.692591
+   * - ff_hot
+     - -40
+     - 16.7668
+     - 3.16595
+     - 9.04499
+     - 0.97708
+   * - ff_hot
+     - 27
+     - 17.1789
+     - 2.74627
+     - 8.67495
+     - 0.949689
+   * - ff_hot
+     - 125
+     - 17.7715
+     - 2.44394
+     - 8.43341
+     - 0.895571
+
+.. end span
+
+gmref needs no start-up circuit, because its tail hangs from VBP like the
+op-amp's. The calib bench ramps the supply in 10 us and the supply bench in
+50 us, and both print the time until VBT stays within 5 mV of its value at
+DONE, measured up to the reset release at 60 us:
+
+.. begin gmref_startup
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Supply ramp (us)
+     - Least (us)
+     - Greatest (us)
+   * - tt
+     - calib
+     - 10
+     - 9.97402
+     - 9.97402
+   * - tt
+     - supply
+     - 50
+     - 49.8623
+     - 49.8623
+   * - ss_cold
+     - calib
+     - 10
+     - 9.97107
+     - 9.97107
+   * - ff_hot
+     - calib
+     - 10
+     - 9.97664
+     - 9.97664
+
+.. end gmref_startup
 
 Drift after a 27 C calibration
 ------------------------------
 
-The drift bench chooses each mismatch sample's code at 27 C, with the
-follower's own offset sign standing in for the comparator, and holds that
-code. It then reads the follower's offset at -40 and 125 C. The ladder
-current is set by the bias reference while gm1 falls with temperature, so a
-code set at 27 C moves the offset by a share of its correction. The
-specification asks for this figure and sets no limit. Background
-recalibration against drift is later work.
+The drift bench chooses the code at 27 C, with the follower's own offset
+sign standing in for the comparator, and holds that code. It then reads the
+follower's offset at -40 and 125 C. A project row holds the worst change to
+100 uV over the 30 mismatch samples at tt and on the nominal circuit at
+ss_cold and ff_hot. What remains is the untrimmed offset times the span's
+residual change with temperature, and the op-amp's own offset drift, which
+follows the difference between the load's diode node D1 and the second
+stage's gate D2. In the whole run named above the nominal circuit holds the
+limit at ss_cold and ff_hot, and 4 of the 30 samples at tt exceed it, so the
+samples' row is a stretch row listed as open. The plot of the drift against
+the untrimmed offset is under Plots. Background recalibration against drift
+is later work.
 
 .. begin drift_summary
 
@@ -940,20 +1072,20 @@ recalibration against drift is later work.
      - Greatest
      - Sample
    * - Change at -40 C
-     - -302.916
-     - 14
-     - 273.616
-     - 7
+     - -178.377
+     - 4
+     - 54.6884
+     - 21
    * - Change at 125 C
-     - -309.001
-     - 7
-     - 314.053
-     - 14
+     - -123.242
+     - 21
+     - 145.841
+     - 4
    * - Worst change
-     - 17.8114
-     - 12
-     - 314.053
-     - 14
+     - 14.8194
+     - 26
+     - 178.377
+     - 4
 
 .. end drift_summary
 
@@ -962,192 +1094,270 @@ recalibration against drift is later work.
 .. list-table::
    :header-rows: 1
 
-   * - Sample
+   * - Corner
+     - Sample
+     - Untrimmed offset (mV)
      - Code
      - Offset magnitude at 27 C (uV)
      - Change at -40 C (uV)
      - Change at 125 C (uV)
      - Worst (uV)
-   * - 1
-     - 2246
-     - 21.8242
-     - -57.3578
-     - 10.1305
-     - 57.3578
-   * - 2
-     - 2209
-     - 18.0943
-     - 64.0257
-     - -106.57
-     - 106.57
-   * - 3
-     - 2225
-     - 12.8554
-     - -9.4845
-     - -59.3583
-     - 59.3583
-   * - 4
+   * - ff_hot
+     - nominal
+     - -0.3413
+     - 2248
+     - 21.214
+     - -54.2803
+     - 58.9733
+     - 58.9733
+   * - ss_cold
+     - nominal
+     - -0.7234
+     - 2325
+     - 3.62633
+     - -32.1066
+     - 13.8407
+     - 32.1066
+   * - tt
+     - 1
+     - 0.0570
+     - 2216
+     - 5.63206
+     - -46.9224
+     - -13.4939
+     - 46.9224
+   * - tt
+     - 2
+     - -0.5273
      - 2306
-     - 16.2557
-     - -34.2294
-     - 14.5831
-     - 34.2294
-   * - 5
-     - 2176
-     - 33.012
-     - 244.06
-     - -295.268
-     - 295.268
-   * - 6
-     - 2217
-     - 0.174479
-     - 32.4599
-     - -65.5484
-     - 65.5484
-   * - 7
-     - 2130
-     - 15.8904
-     - 273.616
-     - -309.001
-     - 309.001
-   * - 8
-     - 2244
-     - 21.7581
-     - -27.2464
-     - 7.983
-     - 27.2464
-   * - 9
-     - 2250
-     - 12.7857
-     - -81.2717
-     - 49.2522
-     - 81.2717
-   * - 10
-     - 2225
-     - 25.0216
-     - -0.3637
-     - -31.8709
-     - 31.8709
-   * - 11
-     - 2243
-     - 1.90387
-     - -10.7177
-     - -22.9182
-     - 22.9182
-   * - 12
-     - 2242
-     - 15.5202
-     - -1.6206
-     - -17.8114
-     - 17.8114
-   * - 13
-     - 2339
-     - 3.33276
-     - -203.891
-     - 174.874
-     - 203.891
-   * - 14
-     - 2385
-     - 21.9152
-     - -302.916
-     - 314.053
-     - 314.053
-   * - 15
-     - 2320
-     - 40.1683
-     - -92.7967
-     - 63.6646
-     - 92.7967
-   * - 16
-     - 2320
-     - 35.6775
-     - -90.4705
-     - 50.4158
-     - 90.4705
-   * - 17
-     - 2194
-     - 28.8536
-     - 87.5493
-     - -135.635
-     - 135.635
-   * - 18
-     - 2185
-     - 33.0476
-     - 122.216
-     - -192.264
-     - 192.264
-   * - 19
-     - 2217
-     - 36.3374
-     - -7.4835
-     - -45.0446
-     - 45.0446
-   * - 20
-     - 2240
-     - 1.83242
-     - 31.6628
-     - -29.9761
-     - 31.6628
-   * - 21
-     - 2240
-     - 23.5018
-     - 25.9687
-     - -71.162
-     - 71.162
-   * - 22
-     - 2186
-     - 36.938
-     - 153.803
-     - -201.171
-     - 201.171
-   * - 23
-     - 2304
-     - 35.7632
-     - -41.1907
-     - 39.1965
-     - 41.1907
-   * - 24
-     - 2314
-     - 8.41585
-     - -122.856
-     - 41.0681
-     - 122.856
-   * - 25
-     - 2213
-     - 9.61635
-     - 75.3813
-     - -94.6927
-     - 94.6927
-   * - 26
-     - 2211
-     - 8.88116
-     - 71.2026
-     - -99.8788
-     - 99.8788
-   * - 27
-     - 2249
-     - 12.5936
-     - -56.7424
-     - 13.1923
-     - 56.7424
-   * - 28
-     - 2313
-     - 29.8535
-     - -99.6265
-     - 81.6663
-     - 99.6265
-   * - 29
+     - 7.30698
+     - 10.8829
+     - -50.9946
+     - 50.9946
+   * - tt
+     - 3
+     - -1.2052
+     - 2386
+     - 16.7703
+     - -84.6967
+     - 66.0151
+     - 84.6967
+   * - tt
+     - 4
+     - -1.8145
+     - 2437
+     - 3.34496
+     - -178.377
+     - 145.841
+     - 178.377
+   * - tt
+     - 5
+     - -0.4481
      - 2310
-     - 17.456
-     - -81.6878
-     - 48.2427
-     - 81.6878
-   * - 30
-     - 2182
-     - 15.6783
-     - 176.295
-     - -239.481
-     - 239.481
+     - 4.57235
+     - -40.6641
+     - 10.3647
+     - 40.6641
+   * - tt
+     - 6
+     - -1.4240
+     - 2380
+     - 8.42699
+     - -72.494
+     - 33.9022
+     - 72.494
+   * - tt
+     - 7
+     - 0.2994
+     - 2197
+     - 11.8161
+     - -40.1806
+     - -14.0824
+     - 40.1806
+   * - tt
+     - 8
+     - -0.3048
+     - 2244
+     - 14.4421
+     - 5.74697
+     - -23.272
+     - 23.272
+   * - tt
+     - 9
+     - -0.1616
+     - 2241
+     - 19.4869
+     - -66.5679
+     - -16.8337
+     - 66.5679
+   * - tt
+     - 10
+     - -2.3462
+     - 2442
+     - 27.8263
+     - -89.2467
+     - 58.2625
+     - 89.2467
+   * - tt
+     - 11
+     - -0.7321
+     - 2337
+     - 2.73274
+     - -71.0165
+     - 45.0039
+     - 71.0165
+   * - tt
+     - 12
+     - -0.1245
+     - 2225
+     - 21.6983
+     - -50.0022
+     - -30.5119
+     - 50.0022
+   * - tt
+     - 13
+     - -1.0883
+     - 2328
+     - 23.773
+     - -49.5683
+     - -19.2619
+     - 49.5683
+   * - tt
+     - 14
+     - -0.5618
+     - 2249
+     - 19.8385
+     - -4.7269
+     - -47.9274
+     - 47.9274
+   * - tt
+     - 15
+     - -1.9093
+     - 2401
+     - 11.3844
+     - -30.2297
+     - 16.9704
+     - 30.2297
+   * - tt
+     - 16
+     - -1.0287
+     - 2354
+     - 15.8815
+     - -152.535
+     - 100.022
+     - 152.535
+   * - tt
+     - 17
+     - -0.8278
+     - 2338
+     - 14.9427
+     - 28.3325
+     - -23.2554
+     - 28.3325
+   * - tt
+     - 18
+     - -1.9626
+     - 2440
+     - 10.8575
+     - -126.199
+     - 75.2134
+     - 126.199
+   * - tt
+     - 19
+     - -0.9328
+     - 2341
+     - 5.79084
+     - -80.6901
+     - 58.7815
+     - 80.6901
+   * - tt
+     - 20
+     - 0.7522
+     - 2145
+     - 1.19781
+     - 27.9639
+     - -75.91
+     - 75.91
+   * - tt
+     - 21
+     - 0.0138
+     - 2216
+     - 27.8101
+     - 54.6884
+     - -123.242
+     - 123.242
+   * - tt
+     - 22
+     - -1.2525
+     - 2373
+     - 0.483755
+     - -69.3425
+     - 38.3659
+     - 69.3425
+   * - tt
+     - 23
+     - -2.2992
+     - 2566
+     - 1.81936
+     - -67.6147
+     - 56.6085
+     - 67.6147
+   * - tt
+     - 24
+     - -1.8912
+     - 2389
+     - 6.26185
+     - -82.249
+     - 37.2501
+     - 82.249
+   * - tt
+     - 25
+     - 0.1520
+     - 2211
+     - 6.55354
+     - -76.2647
+     - 0.68869
+     - 76.2647
+   * - tt
+     - 26
+     - -0.2911
+     - 2306
+     - 26.2376
+     - -2.9171
+     - -14.8194
+     - 14.8194
+   * - tt
+     - 27
+     - -0.7573
+     - 2338
+     - 8.74808
+     - -72.5924
+     - 4.67138
+     - 72.5924
+   * - tt
+     - 28
+     - -0.3164
+     - 2312
+     - 12.7619
+     - -59.2843
+     - 44.8657
+     - 59.2843
+   * - tt
+     - 29
+     - -0.2047
+     - 2243
+     - 11.1081
+     - -18.9005
+     - -36.7101
+     - 36.7101
+   * - tt
+     - 30
+     - 0.1515
+     - 2210
+     - 29.9952
+     - -43.8584
+     - -31.1581
+     - 43.8584
 
 .. end drift_samples
 
@@ -1160,9 +1370,13 @@ logic. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is an estimate. The contributors are grouped by
 device from the densities that .noise writes, and they add as powers.
 
-In the whole run named above, the specification's stretch limit of
-35 nV/rtHz is missed. The stretch row gates nothing, and it stands as an
-open item.
+In the whole run named above the specification's stretch limit of
+35 nV/rtHz is met at every corner, by 0.3 nV/rtHz at ff_hot. The load's
+12 kOhm degeneration, the 40/4 collector units and gmref's lower ladder
+current brought ff_hot down from 48.8 nV/rtHz. The collectors and
+compensation mirrors now run in weak inversion at 1.2 to 1.6 uA a side, where
+their channel noise follows the current and not the device area, so the trim
+path's share falls only with the ladder current.
 
 .. begin noise
 
@@ -1174,45 +1388,45 @@ open item.
      - ss_cold
      - ff_hot
    * - Total, input-referred
-     - 41.0731
-     - 34.4969
-     - 48.7888
+     - 28.6849
+     - 24.3131
+     - 34.716
    * - Input pair
-     - 15.642
-     - 13.312
-     - 18.645
+     - 15.582
+     - 13.283
+     - 18.476
    * - NMOS load
-     - 20.537
-     - 15.865
-     - 26.611
+     - 14.373
+     - 10.946
+     - 19.113
    * - Load degeneration
-     - 8.774
-     - 6.698
-     - 11.173
+     - 7.676
+     - 5.777
+     - 10.012
    * - Second stage
-     - 0.590
-     - 0.540
-     - 0.842
+     - 0.886
+     - 0.803
+     - 1.666
    * - Bias mirror
-     - 0.634
-     - 0.596
-     - 0.880
+     - 0.906
+     - 0.854
+     - 1.605
    * - Tap and calibration switches
-     - 3.408
-     - 4.560
+     - 3.407
+     - 4.557
      - 3.564
    * - Feedback network
-     - 8.450
-     - 7.790
-     - 9.292
+     - 8.449
+     - 7.789
+     - 9.291
    * - Hall plate, REF source and load
-     - 5.757
+     - 5.756
      - 5.073
-     - 6.626
+     - 6.625
    * - Trim path (drivers, ladder, collectors, mirrors)
-     - 28.752
-     - 24.666
-     - 32.485
+     - 14.028
+     - 12.368
+     - 15.811
    * - Other devices
      - 0.000
      - 0.000
@@ -1251,6 +1465,22 @@ Plots
    contacts. Extracted core, from the whole run ``signoff run
    signoff/autonul.toml`` of 2026-12-24.
 
+.. figure:: plot_startup.png
+   :width: 100%
+
+   Supply ramp and gmref's output VBT in the calibration transient at tt.
+   VBT is up well before the reset release, and later trim edges kick it for
+   a few microseconds. Whole circuit on the extracted core, from the whole
+   run ``signoff run signoff/autonul.toml`` of 2026-12-24.
+
+.. figure:: plot_drift.png
+   :width: 100%
+
+   Offset change at -40 and 125 C with the code held from a 27 C
+   calibration, against the untrimmed offset of the same mismatch sample at
+   tt (30 samples). Extracted core, from the whole run ``signoff run
+   signoff/autonul.toml`` of 2026-12-24.
+
 .. figure:: plot_record.png
    :width: 100%
 
@@ -1270,7 +1500,9 @@ doc/layout_png.py:
    :width: 100%
 
    opamp: the lvt input pair in a common-centroid array with dummies, the
-   NMOS load, the second stage and the MIM compensation capacitor.
+   NMOS load over its 12 kOhm degeneration resistors, the second stage on
+   straps of its own and the MIM compensation capacitor with its bottom
+   plate on OUT.
 
 .. figure:: layout_compmirror.png
    :width: 100%
@@ -1286,7 +1518,7 @@ doc/layout_png.py:
 .. figure:: layout_collectors.png
    :width: 100%
 
-   collectors: the NMOS collector diodes and their outputs in one row.
+   collectors: the 40/4 NMOS collector diodes and their outputs in one row.
 
 Regenerating
 ------------

@@ -3,13 +3,19 @@ Design review
 
 The plan was reviewed once before any circuit existed, and a second reading
 of the plan added one case (R1 below). A later review of the layout, model,
-logic and fault plan added DR9 to DR12, and a review of the built IP added
-DR13 to DR17, DR21, DR22 and DR25 to DR27. Each line gives the failing case, its
+logic and fault plan added DR9 to DR12, a review of the built IP added
+DR13 to DR17, DR21, DR22 and DR25 to DR27, and a review of the drift, noise
+and repair plan added DR18 to DR20, DR23 and DR24. Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
 the benches named in the last column, run with the opamp, compmirror, ladder
 and collectors extracted from their layouts and the other blocks from their
 schematics, in the whole run of 2026-12-24 (``signoff run
-signoff/autonul.toml``), unless the line names another run.
+signoff/autonul.toml``), unless the line names another run. That run was
+made after gmref, the 12 kOhm load degeneration and the 40/4 collectors were
+built. DR1, DR2, DR17, DR18 to DR20, DR23, DR24 and DR27 cite it. The other rows keep the
+figures of the earlier runs of the same day that closed them, before those
+changes, and were not rerun one by one. Every row that covers them holds in
+the later whole run.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +42,7 @@ signoff/autonul.toml``), unless the line names another run.
      - Ladder units of 10/2.5 (W/L = 4, 25 um2), compensation mirrors of
        pfet_01v8_lvt 8/4.
      - trim prints the ladder source VSD and the collector output VDS at
-       codes 0 and 4095 (0.243 V and 0.779 V at ss_cold, -40 C), and the
+       codes 0 and 4095 (0.261 V and 0.800 V at ss_cold, -40 C), and the
        trim_range, trim_cover and trim_gap_mismatch rows.
    * - DR3
      - The gain-4 tap resistance with the op-amp input capacitance puts the
@@ -217,7 +223,46 @@ signoff/autonul.toml``), unless the line names another run.
      - A second seeded draw of 1000 offsets spreads v0 evenly over 10 mV
        either side of the nominal v0. Both draws print the fraction within
        200 uV, each miss and the range of codes reached.
-     - ``make record`` (doc/record.rst): the normal draw reaches codes 2058 to 2452 with bits 9 to 11 fixed, the uniform draw codes 1185 to 3169 with every bit set and cleared, and both keep 1000 of 1000 offsets within 200 uV (worst -42.5 and -43.8 uV).
+     - ``make record`` (doc/record.rst): the normal draw reaches codes 1098 to 3204 and the uniform draw codes 708 to 3606, and both keep 1000 of 1000 offsets within 200 uV (worst -31.4 and -31.3 uV). The normal draw reaches more codes than before because the span is smaller against the same spread of v0.
+   * - DR18
+     - The offset drifted with the correction after a 27 C calibration:
+       with a ladder current fixed by the bench reference while gm1 falls
+       with temperature, a code chosen at 27 C moved the offset by about
+       180 uV for each mV of untrimmed offset, 314 uV at worst over the 30
+       samples at tt.
+     - high
+     - gmref biases the ladder from a replica of one pair unit driven by
+       REF/34, so the ladder current follows gm1. XMN2 was narrowed to 32/0.5
+       so that D2 sits near D1 over the 12 kOhm degeneration, which removed
+       a systematic offset drift of 241 uV on the nominal circuit. The drift
+       row holds 100 uV.
+     - drift_after_27c_corners (32.1 uV at ss_cold and 59.0 uV at ff_hot, met) and drift_after_27c
+       over 30 samples at tt (14.8 to 178.4 uV, 4 of 30 samples above 100 uV, missed, a stretch row listed in signoff/pending). The trim bench's half span at tt reads 15.81, 16.34 and 17.03 mV at -40,
+       27 and 125 C (-3.3% and +4.2% of its 27 C value).
+       The remaining drift and the attempts are in doc/failures.rst.
+   * - DR19
+     - The trim path carried most of the noise: 41.1 nV/rtHz at tt and 48.8
+       at ff_hot, the collectors 27.4 of it (flicker of 20/1 units in weak
+       inversion), the load 20.5 and the pair 15.6.
+     - medium
+     - Collector units of 40/4 (L of 4 um, standard threshold, LA at most
+       0.569 V at ss, -40 C), the load degeneration at 12 kOhm, and a
+       ladder current that gmref holds near 2.8 uA.
+     - noise_gain32 (24.3 nV/rtHz at ss_cold, 28.7 at tt and 34.7 at ff_hot, met), with the contributors at every corner in
+       the datasheet. The trim path now gives 12.4, 14.0 and 15.8 nV/rtHz at those corners.
+   * - DR20
+     - The output stage reached OUT through a single via2 and via3 cut, and
+       the XMP2 rows drew 100 uA through 0.23 um tap-ring sides.
+     - medium
+     - OUT runs on metal3 straps with 3 x 2 via2 arrays at each XMP2 row and a
+       4 x 5 array at XMN2's drain band, VDD on two metal3 straps with 3 x 2
+       arrays on every XMP2 row, XMN2's source on a metal2 strap of its own,
+       the VDD and VSS pins beside the second stage, and Cc's metal3 bottom
+       plate on OUT.
+     - ``signoff run signoff/opamp.toml`` (DRC and LVS clean, pm_follower on
+       the op-amp alone) and every row of the whole run on the extracted
+       core. The extraction holds capacitance only, so no bench sees the
+       cuts themselves.
    * - DR21
      - The planted fault trimdrive_sense reran offset_cal_mismatch, 30 model
        runs, and took 928 s of a 2382 s run on 8 cores.
@@ -238,6 +283,31 @@ signoff/autonul.toml``), unless the line names another run.
        the first synchroniser flip-flop, 0.233 ns, and 0.240 ns inside the
        logic, ``make flow``), strobe_margin (DR14), the opening of
        doc/failures.rst, and the README's run time from this run.
+   * - DR23
+     - Most benches would never have seen gmref: the follower, trim, drift,
+       closed, noise, loop and model block decks wired the leaves themselves
+       and tied the ladder to the op-amp's VBP.
+     - high
+     - benches/trimpath.inc wires gmref, trimdrive, ladder, collectors and
+       compmirror in the order of circuits/autonul.spice, and every deck
+       that wires the trim path includes it. gmref is in [library] and in
+       the model's and agree's cell lists.
+     - tests/test_trimpath.py (the include against the top level's order and
+       wiring, and every deck's use of it), and agree_v0 and
+       agree_v0_samples (0.24 to 0.68 uV at the three corners and the four tt samples).
+   * - DR24
+     - The replica's output node could not be VBT: a PMOS diode there sits
+       above the replica's common source at ff, 125 C and reverses the
+       output device.
+     - high
+     - The difference current sinks into an NMOS diode beside the mirror
+       load, and a separate NMOS output mirrors it into the PMOS diode at
+       VBT. The span is set near 16 mV so that the ladder bias stays at or
+       below 4 uA at ss, -40 C.
+     - trim prints both replica VSDs (0.35 to 0.71 V over every trim run), VBT
+       (0.42 to 1.11 V), the ladder source VSD (0.25 V at least, at ss_cold, -40 C) and the
+       ladder bias (3.17 uA nominal at ss_cold, -40 C and 3.58 uA at most over its samples) at codes 0 and 4095, at every corner
+       and in the crossing runs of doc/crossings.rst.
    * - DR25
      - A 3% gain window fails the circuit as built: closed gives 29.65 at
        gain 32 at ff_hot, -40 C, because the plate's 1 kOhm counted in each
@@ -266,4 +336,4 @@ signoff/autonul.toml``), unless the line names another run.
        fault aims at a short row, the calib, trim and model decks use KLU,
        and each bench prints its time.
      - The README gives the whole run's time and the sum of its runs:
-       51 min 25 s on 8 cores and 358 min of CPU time on 2026-12-24, still over the 30 and 150 minutes that the run aims at, so the overrun is in signoff/pending with the attempts in doc/failures.rst.
+       59 min 18 s on 8 cores and 391 min of CPU time in the later whole run of 2026-12-24 (51 min 25 s and 358 min before gmref), still over the 30 and 150 minutes that the run aims at, so the overrun is in signoff/pending with the attempts in doc/failures.rst.

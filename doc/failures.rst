@@ -68,7 +68,71 @@ Gap above budget with a one-unit dump
 Collector diodes too high
   At W/L = 40 the collector diodes sat at 0.611 V with 4.3 uA at ss,
   -40 C, above the 0.6 V that keeps the steering devices pinched off. Four
-  20/1 units a side (W/L = 80) hold them at 0.583 V.
+  20/1 units a side (W/L = 80) held them at 0.583 V. The units are now 40/4
+  (W/L = 40 again) against flicker noise, which the lower ladder current of
+  gmref allows: 0.569 V at 3.1 uA there (trim bench, schematic).
+
+Divider of gmref above 1 uA
+  gmref's first divider, 35 segments of 20 kOhm (res_high_po 0.69/38.7),
+  drew 1.27 uA from REF at ff, -40 C with res low in a scratch deck of the
+  block. 34 segments of 26 kOhm (0.69/52) draw 0.98 uA there and set Vx to
+  REF/34, 20.6 mV, which also lifts the span by 3%.
+
+Collector noise that does not fall with area
+  With the collectors at 40/4 (two fingers) the trim path still gave
+  15.8 nV/rtHz at ff_hot, the collectors 13 of it. Units of 40/8, lvt 40/8,
+  lvt 20/8 and 80/8 gave 34.21 to 34.48 nV/rtHz in all against 34.65
+  (noise bench on the schematic at ff_hot, one run each),
+  because at 1.2 to 1.6 uA a side the units sit in weak inversion, where
+  their channel noise is shot noise of the current and does not depend on
+  size. The collectors keep 40/4, which holds LA at 0.57 V at ss, -40 C.
+
+Systematic offset drift from the 12 kOhm load
+  Raising the load degeneration from 7.5 to 12 kOhm lifted D1 by 60 mV while
+  D2 stayed at the second stage's gate voltage, 110 mV below D1. The
+  untrimmed offset of the nominal circuit went from -0.43 to -1.14 mV and
+  moved by -229 uV from 27 to 125 C, and the drift bench read 241 uV on the
+  nominal circuit at tt. XMN2 was narrowed in steps (drift at tt, nominal
+  schematic): W = 56 gave 168 uV, 40 gave 105 uV, 32 gave 35 uV and 24 gave
+  108 uV of the opposite sign. 10 kOhm with W = 48 gave 10 uV but 36.4
+  nV/rtHz at ff_hot. XMN2 is now 32/0.5, with the follower's phase margin
+  still 63.5 deg at ff_hot (schematic).
+
+Drift over the mismatch samples
+  The drift row is missed on the samples, and stays open in
+  signoff/pending with its best figure. Three attempts, each run with
+  ``signoff sim`` on the schematic unless noted:
+
+  - gmref as first built, with XMN2 at 80/0.5: 241 uV on the nominal
+    circuit at tt, from the systematic offset above.
+  - XMN2 at 32/0.5: 35 uV nominal at tt, 17 and 46 uV at ss_cold and
+    ff_hot, and 26 to 157 uV over the 30 samples at tt. The change at 125 C
+    follows the code at +0.55 uV a code and the change at -40 C at -0.43,
+    so the correction itself still moves by about +7% and -5% of its value,
+    against +17% and -16% before gmref.
+  - The replica's tail at 4, 6 and 8 uA (two, three and four fingers, with
+    four, three and two output units to keep the span): the half span moved
+    by -4.0/+4.6%, -3.3/+4.2% and -3.0/+4.0% from 27 C to -40 and 125 C at
+    tt, so the replica's inversion level is not the lever.
+
+  A probe of the follower at tt showed the ladder source's current over
+  the op-amp unit's gm within 1.7% from -40 to 125 C, the collectors and
+  compensation mirrors gaining 2.7% (1.072 to 1.101 of the ladder current,
+  their outputs sitting at higher VDS than their diodes), and the op-amp's
+  effective transconductance for an injected current moving 2.4% against
+  its unit gm. The remaining tilt is in those mirrors and in the op-amp,
+  not in gmref.
+
+Span of the mismatch samples below 12.5 mV
+  The replica's own offset scales each sample's half span by
+  (Vx + Vos)/Vx. The plan took three sigma of a pair unit's offset near
+  3 mV, about 15% of Vx. Over the 30 samples of the whole run the half span
+  spread from -24% to +15% of nominal at tt (12.36 to 18.84 mV) and reached
+  10.96 mV at ss_cold sample 28, so four ss_cold samples and one tt sample
+  lie below the 12.5 mV that the plan sets, while the ladder bias rose to
+  3.58 uA at ss_cold. A larger Vx shrinks the spread in proportion, and
+  REF/26 with a 2:5 output mirror would keep the bias under 4 uA. It was not
+  run, and the shortfall is listed in signoff/pending.
 
 Trim bench precision
   ngspice's ``echo`` keeps six significant digits, about 0.1 uV on a 25 mV
@@ -191,6 +255,14 @@ No CPU time from ngspice
   one run on one thread, which bounds its CPU time from above. The command
   benches print cpu_s from the operating system's account of their
   simulator runs.
+
+VBT settling read from the whole transient
+  The first start-up figure of gmref, the last time at which VBT was more
+  than 5 mV from its value at DONE, read 675 us in the calib bench at tt,
+  because each trim edge of the search kicks VBT by up to 17 mV for a few
+  microseconds through the ladder source's gate capacitance. VBT itself was
+  settled 10 us after the supply ramp began. The benches now measure the
+  settling up to the reset release at 60 us.
 
 Results lost between operating points
   In the drift bench every ``op`` makes a new plot, so vectors kept with

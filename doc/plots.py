@@ -36,7 +36,10 @@ RESET_RELEASE = 60e-6
 CALIB_RUN = ("calib", "tt", "calib_wave.txt")
 TRIM_RUN = ("trim", "tt_temp_27", "trim_points.txt")
 CLOSED_RUN = "tt_temp_27"
-CALIB_COLUMNS = ["time", "v(out)", "v(ref)", "v(done)", "v(xdut.strobe)"] + [f"v(t{bit})" for bit in range(BITS)]
+CALIB_COLUMNS = (["time", "v(out)", "v(ref)", "v(done)", "v(xdut.strobe)", "v(vdd)", "v(xdut.vbt)"]
+                 + [f"v(t{bit})" for bit in range(BITS)])
+STARTUP_END = 100e-6
+DRIFT_LIMIT = 100
 CLOSED_COLUMNS = ["frequency", "response"]
 VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", re.MULTILINE)
 
@@ -99,6 +102,14 @@ def figure(rows=1, heights=None):
                         gridspec_kw={"height_ratios": heights} if heights else None)
 
 
+def finish(fig, axis, xlabel, ylabel, path, legend="upper left"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc=legend, fontsize=9)
+    save(fig, path)
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
@@ -138,6 +149,58 @@ def plot_calibration(path, out):
     save(fig, out)
 
 
+def plot_startup(path, out):
+    wave = read_columns(path, CALIB_COLUMNS)
+    early = wave["time"] <= STARTUP_END
+    if np.count_nonzero(early) < 2:
+        raise PlotError(f"{path}: no points in the first {STARTUP_END * 1e6:g} us")
+    time_us = wave["time"][early] * 1e6
+
+    fig, axes = figure()
+    axis = axes[0, 0]
+    axis.plot(time_us, wave["v(vdd)"][early], linewidth=0.8, label="VDD")
+    axis.plot(time_us, wave["v(xdut.vbt)"][early], linewidth=0.8, label="VBT (gmref)")
+    axis.axvline(RESET_RELEASE * 1e6, color="tab:green", linestyle="--", linewidth=0.8, label="reset release")
+    finish(fig, axis, "time (us)", "voltage (V)", out, legend="lower right")
+
+
+def plot_drift(drift, out):
+    """Offset change at -40 and 125 C against the untrimmed offset, one point a mismatch sample."""
+    fig, axes = figure()
+    axis = axes[0, 0]
+    for key, label in (("drift_cold_uv", "-40 C"), ("drift_hot_uv", "125 C")):
+        axis.plot([point["untrimmed_mv"] for point in drift], [point[key] for point in drift],
+                  "o", markersize=4, label=label)
+    for side in (-1, 1):
+        axis.axhline(side * DRIFT_LIMIT, color="tab:red", linestyle="--", linewidth=0.8,
+                     label=f"row limit +/-{DRIFT_LIMIT:.0f} uV" if side > 0 else None)
+    finish(fig, axis, "untrimmed offset at 27 C (mV)", "offset change after a 27 C calibration (uV)", out,
+           legend="best")
+
+
+def drift_points(folders):
+    """Drift and untrimmed offset of every mismatch sample at tt, from the drift and trim runs."""
+    for folder in folders:
+        if (folder / "drift").is_dir() and (folder / "trim").is_dir():
+            drift = datasheet.bench_runs(folder, "drift", ["drift_cold_uv", "drift_hot_uv"])
+            trim = datasheet.bench_runs(folder, "trim", ["untrimmed_mv"])
+            untrimmed = {settings["sample"]: figures["untrimmed_mv"]
+                         for corner, settings, figures in trim if corner == "tt" and "sample" in settings}
+            points = []
+            for corner, settings, figures in drift:
+                if corner != "tt" or "sample" not in settings:
+                    continue
+                if settings["sample"] not in untrimmed:
+                    raise PlotError(f"{folder}: no trim run for tt sample {settings['sample']}")
+                points.append({"untrimmed_mv": float(untrimmed[settings["sample"]]),
+                               "drift_cold_uv": float(figures["drift_cold_uv"]),
+                               "drift_hot_uv": float(figures["drift_hot_uv"])})
+            if not points:
+                raise PlotError(f"{folder}: no drift run of a tt sample")
+            return folder / "drift", points
+    raise PlotError(f"no drift and trim runs in {', '.join(map(str, folders))}")
+
+
 def plot_correction(path, out):
     try:
         offsets = trimgap.read_points(path)
@@ -156,11 +219,7 @@ def plot_correction(path, out):
     axis.step(np.arange(near.size), near * 1e6, where="mid", marker=".", markersize=3, linewidth=0.8,
               label=f"code sums, largest gap in the window {gap * 1e6:.1f} uV")
     axis.axhline(0, color="black", linewidth=0.5)
-    axis.set_xlabel(f"rank among the code sums within +/-{WINDOW * 1e3:g} mV")
-    axis.set_ylabel("input-referred correction (uV)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(loc="upper left", fontsize=9)
-    save(fig, out)
+    finish(fig, axis, f"rank among the code sums within +/-{WINDOW * 1e3:g} mV", "input-referred correction (uV)", out)
 
 
 def plot_closed_loop(folder, out):
@@ -239,6 +298,9 @@ def main():
         plot_calibration(calib, args.out / "plot_calibration.png")
         plot_correction(trim, args.out / "plot_correction.png")
         plot_closed_loop(closed.parent, args.out / "plot_closed_loop.png")
+        plot_startup(calib, args.out / "plot_startup.png")
+        drift_folder, drift = drift_points(args.runs)
+        plot_drift(drift, args.out / "plot_drift.png")
         entries = [
             ("plot_calibration.png",
              "Calibration transient at tt, gain 32, inputs at REF through the Hall plate model. "
@@ -254,6 +316,14 @@ def main():
              "Closed-loop response at each gain setting at tt, 27 C, into 10 pF parallel 20 kOhm, "
              "from a differential signal at the Hall plate's sense contacts. Extracted core, from "
              f"{origin(closed)}."),
+            ("plot_startup.png",
+             "Supply ramp and gmref's output VBT in the calibration transient at tt. VBT is up well "
+             "before the reset release, and later trim edges kick it for a few microseconds. Whole "
+             f"circuit on the extracted core, from {origin(calib)}."),
+            ("plot_drift.png",
+             "Offset change at -40 and 125 C with the code held from a 27 C calibration, against the "
+             f"untrimmed offset of the same mismatch sample at tt ({len(drift)} samples). Extracted core, "
+             f"from {origin(next(path for path in drift_folder.iterdir() if path.is_dir()) / 'run.log')}."),
         ]
         if not args.no_record:
             plot_record(args.record, args.out / "plot_record.png")

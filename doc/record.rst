@@ -21,30 +21,30 @@ Each v0 is drawn from a normal distribution with the mean and standard deviation
    * - Samples behind the spread
      - 30
    * - Mean of v0 over the samples
-     - -24.606 mV
+     - -16.575 mV
    * - Standard deviation of v0
-     - 0.888 mV
+     - 2.109 mV
    * - Nominal v0
-     - -24.761 mV
+     - -16.902 mV
    * - Offsets calibrated
      - 1000
    * - Within 200 uV after calibration
      - 1000 (100.0%)
    * - Worst offset after calibration
-     - -42.5 uV (run 610, v0 -25.597 mV)
+     - -31.4 uV (run 777, v0 -12.806 mV)
    * - Least final code
-     - 2058
+     - 1098
    * - Greatest final code
-     - 2452
+     - 3204
    * - Bits set in some final codes and clear in others
-     - 9 of 12 (fixed: 11, 10, 9)
+     - 12 of 12
 
 No run ended outside 200 uV.
 
 Uniform draw
 ------------
 
-Each v0 is drawn evenly from -34.761 mV to -14.761 mV, the nominal v0 with 10 mV either side, with the seed 7919. It is there to make the search keep and clear every bit, and the last row of the table gives the bits that ended both set and clear.
+Each v0 is drawn evenly from -26.902 mV to -6.902 mV, the nominal v0 with 10 mV either side, with the seed 7919. It is there to make the search keep and clear every bit, and the last row of the table gives the bits that ended both set and clear.
 
 .. list-table::
    :header-rows: 1
@@ -56,11 +56,11 @@ Each v0 is drawn evenly from -34.761 mV to -14.761 mV, the nominal v0 with 10 mV
    * - Within 200 uV after calibration
      - 1000 (100.0%)
    * - Worst offset after calibration
-     - -43.8 uV (run 351, v0 -19.406 mV)
+     - -31.3 uV (run 732, v0 -10.666 mV)
    * - Least final code
-     - 1185
+     - 708
    * - Greatest final code
-     - 3169
+     - 3606
    * - Bits set in some final codes and clear in others
      - 12 of 12
 

@@ -87,7 +87,7 @@ def section(lines):
              "every corner, temperature and mismatch sample. The Status column "
              "says where each figure comes from: \"extracted core\" means that "
              "opamp, compmirror, ladder and collectors ran as extracted from their "
-             "layouts and trimdrive, fbnet, inswitch, comparator and digbuf as "
+             "layouts and gmref, trimdrive, fbnet, inswitch, comparator and digbuf as "
              "schematics. A row with no limit has no worst value, so read its "
              "Least and Greatest columns.")
     return "\n".join([BEGIN, "", intro, "", *lines, "", END])

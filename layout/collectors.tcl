@@ -4,13 +4,15 @@
 # LA and LB sides share the centre of the row, and both diode sets and both
 # output sets share a centroid one pitch either side of it.
 set order {dummy DA DB OA OB DA DB OA OB DB DA OB OA DB DA OB OA dummy}
-set pitch 2.0
+set pitch 9.2
 
 # UNIT GEOMETRY
-set strip_x 0.645                       ;# source (left) and drain (right) m1 strips
-set strip_edge 0.76                     ;# outer edge of those strips
-set pad_bottom 10.0                     ;# m1 gate pad, above the diffusion
+set source_x 4.29                       ;# outer m1 strips, either side of the drain
+set drain_half 0.115                    ;# half width of the centre (drain) m1 strip
+set strip_top 9.845
+set pad_bottom 10.005                   ;# m1 gate pads, above the diffusion
 set pad_top 10.235
+set pad_half 4.125
 
 # M2 TRACKS
 array set track {
@@ -22,8 +24,8 @@ array set track {
 }
 
 # GUARD RING CENTRE LINE
-set ring_left -2.0
-set ring_right [expr {([llength $order] - 1) * $pitch + 2.0}]
+set ring_left -5.6
+set ring_right [expr {([llength $order] - 1) * $pitch + 5.6}]
 set ring_bottom -11.4
 set ring_top 13.4
 
@@ -49,38 +51,43 @@ proc gate_to_track {x net} {
 }
 
 proc drain_to_gate {x} {
-    rect metal1 [expr {$x + 0.2}] 9.6 [expr {$x + $::strip_edge}] $::pad_top
+    rect metal1 [expr {$x - $::drain_half}] [expr {$::strip_top - 0.1}] \
+        [expr {$x + $::drain_half}] [expr {$::pad_bottom + 0.1}]
 }
 
 # UNIT
+# The generator takes w per finger, so w 20 with nf 2 is the schematic's W=40.
+# It also gives each finger its own gate pad, which one m1 bar joins.
 load collectors_unit
 box values 0 0 0 0
 set params [dict replace [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    w 20 l 1 nf 1 guard 0 topc 1 botc 0]
+    w 20 l 4 nf 2 guard 0 topc 1 botc 0]
 sky130::sky130_fd_pr__nfet_01v8_draw $params
+rect metal1 -$pad_half $pad_bottom $pad_half $pad_top
 
 # ROW
-# Every unit keeps one orientation, with its source on the left.
+# Both outer strips are sources and need their own via to VSS, because the
+# diffusion alone does not join them.
 load collectors
 set x 0.0
 foreach role $order {
     box values ${x}um 0um ${x}um 0um
     getcell collectors_unit child 0 0
 
-    set drain [expr {$x + $strip_x}]
     set side [string index $role 1]
-    via1 [expr {$x - $strip_x}] [track_centre VSS]
+    via1 [expr {$x - $source_x}] [track_centre VSS]
+    via1 [expr {$x + $source_x}] [track_centre VSS]
     switch -glob $role {
         dummy {
             drain_to_gate $x
-            via1 $drain [track_centre VSS]
+            via1 $x [track_centre VSS]
         }
         D? {
             drain_to_gate $x
             gate_to_track $x L$side
         }
         O? {
-            via1 $drain [track_centre M$side]
+            via1 $x [track_centre M$side]
             gate_to_track $x L$side
         }
     }

@@ -115,7 +115,7 @@ rect metal1 -4.415 -5.255 4.415 -5.025
 device opamp_load sky130_fd_pr__nfet_01v8 w 8 l 2 nf 4 guard 0 topc 1 botc 0
 rect metal1 -4.415 4.005 4.415 4.405
 
-device opamp_rload sky130_fd_pr__res_high_po_2p85 l 63.42 guard 0
+device opamp_rload sky130_fd_pr__res_high_po_2p85 l 101.5 guard 0
 
 device opamp_mbd sky130_fd_pr__pfet_01v8 w 4 l 1 nf 5 guard 0 topc 0 botc 1
 rect metal1 -3.06 -2.455 3.06 -2.025
@@ -126,7 +126,7 @@ rect metal1 -7.41 2.025 7.41 2.425
 device opamp_p2 sky130_fd_pr__pfet_01v8 w 4 l 1 nf 25 guard 0 topc 1 botc 0
 rect metal1 -15.96 2.025 15.96 2.425
 
-device opamp_n2 sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 8 guard 0 topc 1 botc 0
+device opamp_n2 sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 4 guard 0 topc 1 botc 0
 rect metal1 -2.995 5.005 2.995 5.405
 
 device opamp_rbf sky130_fd_pr__res_high_po_0p69 l 38.7 guard 0
@@ -209,7 +209,7 @@ rect nwell [expr {$pairleft - 0.5}] [expr {$pairbottom - 0.5}] [expr {$pairright
 # share a centroid. Every gate lands on the D1 bus over the gate straps.
 set loadleft [expr {$middle - 35.2}]
 set loadright [expr {$middle + 35.2}]
-set loadbottom [expr {$yload - 13.6}]
+set loadbottom [expr {$yload - 9.9}]
 set loadtop [expr {$yload + 5.4}]
 set xs1 [expr {$middle - 33.2}]
 set xs2 [expr {$middle - 32.2}]
@@ -252,20 +252,24 @@ for {set i 0} {$i < 6} {incr i} {
 rect metal1 $loadleft [expr {$yload - 1.0}] [expr {$column(0) - 4.465}] $yload
 rect metal1 [expr {$column(5) + 4.465}] [expr {$yload - 1.0}] $loadright $yload
 
+ring p $loadleft $loadbottom $loadright $loadtop
+
 # DEGENERATION
-# XRL1 over XRL2, one cell in one orientation, S ends on the left.
-set yrl1 [expr {$yload - 6.9}]
-set yrl2 [expr {$yload - 11.1}]
-place opamp_rload $middle $yrl1 90
-place opamp_rload $middle $yrl2 90
+# XRL1 over XRL2 under the load row and XMN2, one cell in one orientation, S
+# ends on the left. Their ring shares its top side with the rings above.
+set xrl [expr {$xs1 + 52.24}]
+set xrv [expr {$xrl + 51.75}]
+set yrl1 [expr {$loadbottom - 2.5}]
+set yrl2 [expr {$yrl1 - 4.2}]
+place opamp_rload $xrl $yrl1 90
+place opamp_rload $xrl $yrl2 90
 foreach {net x yres} [list S1 $xs1 $yrl1 S2 $xs2 $yrl2] {
     rect metal3 [expr {$x - 0.2}] $yres [expr {$x + 0.2}] $load($net,y)
     via via2 $x $load($net,y)
     stack $x $yres 0.26 1.0
-    rect metal1 [expr {$middle + 33.6}] [expr {$yres - 0.8}] $loadright [expr {$yres + 0.8}]
+    via via1 $xrv $yres 1.2 1.2
 }
-
-ring p $loadleft $loadbottom $loadright $loadtop
+ring p $loadleft [expr {$yrl2 - 2.5}] [expr {$xrl + 54.24}] $loadbottom
 
 # DRAINS BETWEEN ROWS
 rect metal3 [expr {$xd1 - 0.2}] [expr {$yrow1 + 3.2}] [expr {$xd1 + 0.2}] $load(D1,y)
@@ -284,12 +288,14 @@ set n2right [expr {$xn2 + 4.3}]
 set n2top [expr {$yn2 + 6.2}]
 set out(n2) [list [expr {$yn2 + 0.5}] [expr {$yn2 + 3.5}]]
 set vss(n2) [list [expr {$yn2 - 4.7}] [expr {$yn2 - 1.5}]]
-place opamp_n2 $xn2 $yn2
+# The fingers are 8 um, so the device sits 1 um high to keep its gate contact
+# under the D2 strap.
+place opamp_n2 $xn2 [expr {$yn2 + 1.0}]
 band metal2 [expr {$xn2 - 3.4}] [expr {$xn2 + 3.4}] $out(n2)
-band metal2 [expr {$n2left - 0.3}] [expr {$n2right + 0.3}] $vss(n2)
+band metal2 [expr {$n2left - 0.3}] [expr {$xrv + 0.6}] $vss(n2)
 strap $n2left $vss(n2)
 strap $n2right $vss(n2)
-fingers $xn2 8 0.79 $vss(n2) $out(n2) [expr {$yn2 + 5.205}]
+fingers $xn2 4 0.79 $vss(n2) $out(n2) [expr {$yn2 + 5.205}]
 ring p $n2left $loadbottom $n2right $n2top
 
 # COMPENSATION
@@ -301,9 +307,11 @@ place opamp_cc $xcc $ycc
 band metal2 [expr {$column(1) - 4.7}] [expr {$xrz - 9.3}] $load(D2)
 via via1 [expr {$xrz - 9.82}] $load(D2,y) 0.26 0.8
 pin D2 metal2 [expr {$xrz - 10.6}] [expr {$xrz - 9.3}] $load(D2)
+# CZ climbs to the MIM top plate in metal4. Its via3 stays below the bottom
+# plate, which is OUT.
 stack [expr {$xrz + 9.82}] $load(D2,y) 0.26 0.8
-# CZ reaches the bottom plate with metal3 clear of the MIM.
-rect metal3 [expr {$xrz + 9.52}] [expr {$load(D2,y) - 0.5}] [expr {$xrz + 10.12}] [expr {$ycc - 17.3}]
+via via3 [expr {$xrz + 9.82}] $load(D2,y) 0.8 0.8
+rect metal4 [expr {$xrz + 9.32}] $load(D2,y) [expr {$xrz + 10.32}] [expr {$ycc - 16.5}]
 
 # BIAS ROW
 # XMBD and XMT share a VDD well. Both carry VDD on the upper bus, XMT drives
@@ -371,8 +379,10 @@ foreach y $yp2rows {
     via via2 $xvbp [expr {$y + 2.225}]
     fingers $xp2 25 1.29 $up $down [expr {$y + 2.225}]
     foreach offset {-11 0 11} {
-        via via2 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
-        via via3 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 0.6 0.6
+        via via2 [expr {$xp2 + $offset}] [expr {$y - 1.35}] 1.1 0.8
+    }
+    foreach offset {-5.5 5.5} {
+        via via2 [expr {$xp2 + $offset}] [expr {$y + 1.0}] 1.1 0.8
     }
 }
 rect metal3 [expr {$xvbp - 0.2}] [expr {[lindex $vbp(mt) 0] + 0.1}] [expr {$xvbp + 0.2}] [expr {[lindex $yp2rows end] + 2.3}]
@@ -381,24 +391,32 @@ ring n $p2left $p2bottom $p2right $p2top
 rect nwell [expr {$p2left - 0.5}] [expr {$p2bottom - 0.5}] [expr {$p2right + 0.5}] [expr {$p2top + 0.5}]
 
 # OUT
-# Metal4 straps run from the XMP2 rows through the MIM top plate down to XMN2.
+# Metal3 straps join the XMP2 rows and XMN2 through the MIM bottom plate.
 foreach offset {-11 0 11} {
-    rect metal4 [expr {$xp2 + $offset - 1.0}] [expr {$ycc + 16.5}] [expr {$xp2 + $offset + 1.0}] [expr {[lindex $yp2rows end] - 1.0}]
+    rect metal3 [expr {$xp2 + $offset - 0.8}] [expr {$ycc + 17.0}] [expr {$xp2 + $offset + 0.8}] [expr {[lindex $yp2rows end] - 0.7}]
 }
-rect metal4 [expr {$xn2 - 1.0}] [expr {$yn2 + 1.4}] [expr {$xn2 + 1.0}] [expr {$ycc - 16.5}]
-via via2 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
-via via3 $xn2 [expr {$yn2 + 2.0}] 0.6 0.6
-pin OUT metal4 [expr {$xn2 - 1.0}] [expr {$xn2 + 1.0}] [list [expr {$yn2 + 1.4}] [expr {$yn2 + 2.6}]]
+rect metal3 [expr {$xn2 - 1.0}] [expr {$yn2 + 0.8}] [expr {$xn2 + 1.0}] [expr {$ycc - 17.0}]
+via via2 $xn2 [expr {$yn2 + 2.0}] 1.5 2.2
+pin OUT metal3 [expr {$xn2 - 1.0}] [expr {$xn2 + 1.0}] [list [expr {$yn2 + 3.6}] [expr {$yn2 + 4.6}]]
 
-# VDD joins the bias ring to the XMP2 ring over the filter resistor.
+# VDD
+# Two metal3 straps feed the XMP2 rows, with the pin on a bar over the top row.
+set vddtop [list [expr {[lindex $yp2rows end] + 0.35}] [expr {[lindex $yp2rows end] + 1.65}]]
+foreach offset {-5.5 5.5} {
+    rect metal3 [expr {$xp2 + $offset - 0.6}] [expr {[lindex $yp2rows 0] + 0.35}] [expr {$xp2 + $offset + 0.6}] [lindex $vddtop 1]
+}
+band metal3 [expr {$xp2 - 16.3}] [expr {$xp2 + 16.3}] $vddtop
+pin VDD metal3 [expr {$xp2 - 16.3}] [expr {$xp2 - 14.3}] $vddtop
+
+# The bias row takes its VDD from the XMP2 ring over the filter resistor.
 set yvdd 60.0
 rect metal1 [expr {$biasleft - 0.115}] $biastop [expr {$biasleft + 0.6}] [expr {$yvdd + 1.5}]
 rect metal1 [expr {$biasleft - 0.115}] $yvdd [expr {$p2left + 0.115}] [expr {$yvdd + 1.5}]
-pin VDD metal1 [expr {$biasleft - 0.115}] [expr {$biasleft + 2.0}] [list $yvdd [expr {$yvdd + 1.5}]]
 
 # VSS
-rect metal1 [expr {$loadleft - 0.115}] 0 [expr {$n2right + 0.115}] [expr {$loadbottom + 0.115}]
-pin VSS metal1 [expr {$loadleft - 0.115}] [expr {$loadleft + 2.0}] {0 1.0}
+# XMN2 and the degeneration ends share a metal2 strap to the pin.
+rect metal2 [expr {$xrv - 0.6}] [expr {$yrl2 - 0.6}] [expr {$xrv + 0.6}] [lindex $vss(n2) 1]
+pin VSS metal2 [expr {$n2right + 1.0}] [expr {$n2right + 3.0}] $vss(n2)
 
 gds write opamp
 quit -noprompt

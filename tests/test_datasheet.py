@@ -169,8 +169,31 @@ def test_gain_tables_give_every_setting_by_temperature(whole_run):
     assert cells(blocks["calib_gains"])[1] == ["tt", "31.558", "2", "31.558", "31.558"]
 
 
-def test_closed_run_without_a_gain_fails(whole_run):
-    log = whole_run / "closed/tt_temp_27/run.log"
-    log.write_text(log.read_text().replace("gain16 = 15.888\n", ""))
-    with pytest.raises(datasheet.DatasheetError, match="no line for gain16"):
+@pytest.mark.parametrize("log, line, name", [
+    ("closed/tt_temp_27/run.log", "gain16 = 15.888\n", "gain16"),
+    ("supply/tt/run.log", "gmref_settle_us = 49.862\n", "gmref_settle_us"),
+])
+def test_run_without_a_figure_fails(whole_run, log, line, name):
+    path = whole_run / log
+    path.write_text(path.read_text().replace(line, ""))
+    with pytest.raises(datasheet.DatasheetError, match=f"no line for {name}"):
         datasheet.blocks(whole_run)
+
+
+def test_span_table_gives_the_nominal_trim_runs_by_temperature(whole_run):
+    rows = cells(datasheet.blocks(whole_run)["span"])
+    assert rows[0][:3] == ["Corner", "Temperature (C)", "Half span (mV)"]
+    assert [row[:2] for row in rows[1:]] == [["tt", "-40"], ["tt", "27"]]
+    assert rows[2][3:] == ["2.7686", "8.6737", "0.82289"]
+
+
+def test_startup_table_gives_calib_and_supply(whole_run):
+    rows = cells(datasheet.blocks(whole_run)["gmref_startup"])
+    assert rows[1] == ["tt", "calib", "10", "9.974", "9.974"]
+    assert rows[2] == ["tt", "supply", "50", "49.862", "49.862"]
+
+
+def test_drift_rows_carry_the_untrimmed_offset_of_the_same_sample(whole_run):
+    rows = cells(datasheet.blocks(whole_run)["drift_samples"])
+    assert rows[0][:3] == ["Corner", "Sample", "Untrimmed offset (mV)"]
+    assert [row[:3] for row in rows[1:]] == [["tt", "1", "-0.4351"], ["tt", "2", "0.2277"]]

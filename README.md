@@ -29,15 +29,16 @@ and from -40 to 125 C on the kit's 1.8 V devices.
                                          collectors (NMOS diodes LA, LB)   CLK, RST_N in
                                                  ^      ^                 TRIM[11:0], DONE out
                                           LA     |      |    LB                 |
-                          VBP (4 uA) ----> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
+            VBP -> gmref -> VBT (2.8 uA) -> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | opamp | circuits/opamp.spice | bias mirror, lvt input pair (ABBA), degenerated NMOS load, second stage, Cc and Rz |
+| gmref | circuits/gmref.spice | replica of one lvt pair unit driven by REF/34, NMOS mirror load and difference diode, PMOS diode at VBT that biases the ladder source |
 | compmirror | circuits/compmirror.spice | two lvt PMOS mirrors, L = 4 um |
 | ladder | circuits/ladder.spice | input source, twelve M/3M stages with steering pairs, terminator (typed out by circuits/gen_ladder.py) |
-| collectors | circuits/collectors.spice | NMOS collector diodes at LA and LB and their outputs |
+| collectors | circuits/collectors.spice | NMOS collector diodes at LA and LB and their outputs, 40/4 units |
 | trimdrive | circuits/trimdrive.spice | inverters that drive the steering gates |
 | fbnet | circuits/fbnet.spice | two tapped res_high_po strings |
 | inswitch | circuits/inswitch.spice | tap and calibration switches, gain decode |
@@ -47,49 +48,61 @@ and from -40 to 125 C on the kit's 1.8 V devices.
 
 circuits/autonul.spice wires the blocks and the logic together. The decks in
 benches/ are plain ngspice decks, each named after the figure that it measures.
+Every deck that wires the trim path itself includes benches/trimpath.inc, which
+places gmref, trimdrive, ladder, collectors and compmirror in the order of
+circuits/autonul.spice, so that a mismatch sample draws the same values in the
+block decks and in the whole circuit.
+
+The ladder current follows gm1. gmref drives a replica of one 40/2 pair unit,
+with its tail at the input pair's current density, from REF and REF/34 below
+it. The difference current sinks into an NMOS diode, and a separate NMOS output
+mirrors it into the PMOS diode at VBT, which the ladder's input source mirrors.
+The correction half span is then a ratio of matched transconductances times a
+fixed fraction of REF, about 16 mV at every corner.
 
 ## Results
 
 <!-- results: written by doc/results.py -->
 
-Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from: "extracted core" means that opamp, compmirror, ladder and collectors ran as extracted from their layouts and trimdrive, fbnet, inswitch, comparator and digbuf as schematics. A row with no limit has no worst value, so read its Least and Greatest columns.
+Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from: "extracted core" means that opamp, compmirror, ladder and collectors ran as extracted from their layouts and gmref, trimdrive, fbnet, inswitch, comparator and digbuf as schematics. A row with no limit has no worst value, so read its Least and Greatest columns.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 27.112 | uV | tt | 27.112 | 27.112 | met, extracted core |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 51.518 | uV | ff_hot | 0.57547 | 51.518 | met, extracted core |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 13.333 | uV | tt | 13.333 | 13.333 | met, extracted core |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 13.333 | uV | tt | 0.23736 | 13.333 | met, extracted core |
 | Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, extracted core |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 45.846 | uV | tt sample 6 | 0.718 | 45.846 | met, model |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 | 4.5442 | uV | ff_hot | 1.3515 | 4.5442 | met, model against the extracted core |
-| Correction range, half span, input-referred | at least 10 | 19.027 | mV | ss_cold temp=-40 | 19.027 | 29.966 | met, extracted core |
-| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 15.639 | mV | ss_cold sample 14 | 15.639 | 31.594 | met, extracted core |
-| Largest gap between sorted correction values, input-referred | at most 80 | 54.624 | uV | ff_hot temp=27 | 38.43 | 54.624 | met, extracted core |
-| Largest gap between sorted correction values, every sample | at most 80 | 55.33 | uV | tt sample 17 | 34.573 | 55.33 | met, extracted core |
-| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 247.22 | kHz | ss_cold temp=125 | 247.22 | 461.8 | met, extracted core |
-| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 67.165 | deg | ff_hot temp=125 | 67.165 | 86.173 | met, extracted core |
-| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 73.489 | deg | ff_hot gain=4 temp=125 | 73.489 | 90.314 | met, extracted core |
-| Supply current with the clock stopped, after calibration | at most 0.3 | 0.19637 | mA | tt | 0.19637 | 0.19637 | met, extracted core |
-| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 48.789 | nV/rtHz | ff_hot | 34.497 | 48.789 | missed, extracted core (stretch) |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 41.321 | uV | tt sample 29 | 0.9262 | 41.321 | met, model |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 | 0.82605 | uV | ff_hot | 0.61346 | 0.82605 | met, model against the extracted core |
+| Correction range, half span, input-referred | at least 10 | 14.825 | mV | ss_cold temp=-40 | 14.825 | 17.771 | met, extracted core |
+| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 9.8335 | mV | ss_cold sample 3 | 9.8335 | 19.09 | met, extracted core |
+| Largest gap between sorted correction values, input-referred | at most 80 | 35.708 | uV | ff_hot temp=27 | 29.652 | 35.708 | met, extracted core |
+| Largest gap between sorted correction values, every sample | at most 80 | 38.462 | uV | tt sample 24 | 22.089 | 38.462 | met, extracted core |
+| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 246.47 | kHz | ss_cold temp=125 | 246.47 | 464.13 | met, extracted core |
+| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 62.66 | deg | ff_hot temp=125 | 62.66 | 80.946 | met, extracted core |
+| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 71.643 | deg | ff_hot gain=4 temp=-40 | 71.643 | 90.438 | met, extracted core |
+| Supply current with the clock stopped, after calibration | at most 0.3 | 0.20097 | mA | tt | 0.20097 | 0.20097 | met, extracted core |
+| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 34.716 | nV/rtHz | ff_hot | 24.313 | 34.716 | met, extracted core (stretch) |
 | Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | Unknown outputs of the calibration state machine after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, flow |
 | Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 14997 | ns | tt | 14997 | 14997 | met, flow |
 | Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 0.233 | ns | tt | 0.233 | 0.233 | met, flow |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every sample (op-amp as follower through the reset switches); the specification asks for the figure and sets no limit | no limit | 57.358 | uV | tt sample 1 | 17.811 | 314.05 | measured, extracted core (stretch) |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 46.308 | uV | tt sample 6 | 13.269 | 46.308 | met, extracted core |
-| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 4.0752 | uV | tt sample 3 | 0.9765 | 4.0752 | met, model against the extracted core |
-| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9481 |  | ff_hot temp=-40 | 3.9481 | 4.0316 | met, extracted core |
-| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.8185 |  | ff_hot temp=-40 | 7.8185 | 8.1129 | met, extracted core |
-| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.343 |  | ff_hot temp=-40 | 15.343 | 16.393 | met, extracted core |
-| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.651 |  | ff_hot temp=-40 | 29.651 | 33.384 | met, extracted core |
-| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.444 |  | ff_hot | 30.444 | 32.495 | met, extracted core |
-| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.974 | us | ss_cold | 24.974 | 24.987 | met, extracted core |
-| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | 4.5442 | uV | ff_hot | 1.3515 | 4.5442 | met, model against the extracted core |
-| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | 4.0752 | uV | tt sample 3 | -0.9765 | 4.0752 | met, model against the extracted core |
-| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 1.6094 | uV | tt | 0.015406 | 1.6094 | met, model against the extracted core |
-| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 1.6332 | uV | tt sample 4 | 1.5445 | 1.6332 | met, model against the extracted core |
-| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.098614 |  | ss_cold | 0.066328 | 0.098614 | met, model |
-| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 23.493 | uV | tt sample 1 | 9.1938 | 23.493 | met, model |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches) | at most 100 | 178.38 | uV | tt sample 4 | 14.819 | 178.38 | missed, extracted core (stretch) |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners | at most 100 | 58.973 | uV | ff_hot | 32.107 | 58.973 | met, extracted core |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 36.102 | uV | tt sample 2 | 3.4141 | 36.102 | met, extracted core |
+| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 4.0066 | uV | tt sample 4 | 0.8024 | 4.0066 | met, model against the extracted core |
+| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9473 |  | ff_hot temp=-40 | 3.9473 | 4.031 | met, extracted core |
+| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.8154 |  | ff_hot temp=-40 | 7.8154 | 8.108 | met, extracted core |
+| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.331 |  | ff_hot temp=-40 | 15.331 | 16.367 | met, extracted core |
+| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.607 |  | ff_hot temp=-40 | 29.607 | 33.267 | met, extracted core |
+| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.081 |  | ff_hot | 30.081 | 32.44 | met, extracted core |
+| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.971 | us | ss_cold | 24.971 | 24.987 | met, extracted core |
+| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | -0.82605 | uV | ff_hot | -0.82605 | 0.721 | met, model against the extracted core |
+| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | -4.0066 | uV | tt sample 4 | -4.0066 | 2.7492 | met, model against the extracted core |
+| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 0.68212 | uV | tt | 0.24191 | 0.68212 | met, model against the extracted core |
+| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 0.65294 | uV | tt sample 3 | 0.6282 | 0.65294 | met, model against the extracted core |
+| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.074748 |  | ss_cold | 0.0288 | 0.074748 | met, model |
+| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 35.299 | uV | tt sample 2 | 3.1955 | 35.299 | met, model |
 
 <!-- end of results -->
 
@@ -103,9 +116,9 @@ DONE time and the CPU time of the run:
 
 The calib bench simulates the whole circuit for 1.7 ms with the logic in
 d_cosim, with the opamp, compmirror, ladder and collectors extracted from their
-layouts. On 2026-12-24 `make calib` printed code 2248, offset_uv 27.112,
-done_ms 1.315, run_s 109.3 (ngspice's elapsed time) and cpu_s 117.4 (the CPU
-time of signoff and ngspice together).
+layouts. On 2026-12-24 `make calib` printed code 2313, offset_uv 13.333,
+done_ms 1.315, gmref_settle_us 9.974, run_s 113.8 (ngspice's elapsed time) and
+cpu_s 123.7 (the CPU time of signoff and ngspice together).
 
 The tests, as CI runs them (pytest on the measurement code, then `signoff run`
 whole on each configuration in signoff/):
@@ -123,10 +136,11 @@ is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
 The whole run of `signoff run signoff/autonul.toml` on 2026-12-24 (extracted
-core, faults included) took 51 min 25 s of wall time on 8 cores and 358 min of
-CPU time (user and system time of signoff and every simulator, from
-`/usr/bin/time`). Its runs add up to 349 min (model 135, trim 89, agree 47,
-calib 33, drift 26, the rest 19), and the four planted faults took 6 min of
+core, faults included) took 59 min 18 s of wall time on 8 cores, the crossing
+runs sharing the machine for its last 6 minutes, and 391 min of CPU time (user
+and system time of signoff and every simulator that it waited for, read from
+/proc while it ran). Its runs add up to 384 min (model 157, trim 100, agree
+51, calib 37, drift 24, the rest 15), and the four planted faults took 9 min of
 wall time after the rows. Both are over the 30 minutes and 150 minutes that
 the run aims at, and the overrun is listed in signoff/pending: a follower
 operating point of a mismatch sample costs about 5 s of gmin stepping here,
@@ -159,10 +173,10 @@ $PYTHON_EXE) draws the pictures from build/layout/.
 
 | Block | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|
-| opamp | 108.77 x 73.83 | 8030 | input pair common-centroid, A B B A over B A A B, with a dummy at each end of both rows, in a tap ring; NMOS load row dummy, A, B, B, A, dummy, sharing the pair's columns; degeneration resistors stacked in one orientation; second-stage NMOS level with the load row; Cc (MIM) under the output PMOS; bias row and its filter resistor above |
+| opamp | 108.90 x 77.94 | 8487 | input pair common-centroid, A B B A over B A A B, with a dummy at each end of both rows, in a tap ring; NMOS load row dummy, A, B, B, A, dummy, sharing the pair's columns; 12 kOhm degeneration resistors stacked in one orientation under the load row and the second stage; second-stage NMOS level with the load row; Cc (MIM) under the output PMOS with its metal3 bottom plate on OUT; OUT, VDD and the XMN2 source on straps of their own with via arrays of at least 2 x 2 cuts, and the VDD and VSS pins beside the second stage; bias row and its filter resistor above |
 | compmirror | 57.73 x 14.06 | 812 | one row of eight 8/4 lvt units, the two mirrors interdigitated and mirrored about the row's centre (diode A, output B, output A, diode B, then the same in reverse), a dummy at each end, in one n-well whose top side is the VDD bus |
 | ladder | 64.05 x 86.05 | 5512 | regular array of identical 10/2.5 units (the twelve M/3M stages and the terminator) inside a ring of dummies, 111 units with 49 dummies; the input source, two 4/1 fingers of the bias diode's geometry, in column 0 beside the array |
-| collectors | 40.00 x 25.22 | 1009 | one row of diode and output units of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, dummies at both ends, substrate guard ring |
+| collectors | 169.60 x 25.22 | 4277 | one row of 40/4 diode and output units (two fingers each) of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, dummies at both ends, substrate guard ring |
 
 ![opamp](doc/layout_opamp.png)
 ![compmirror](doc/layout_compmirror.png)
