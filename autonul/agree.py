@@ -107,7 +107,7 @@ def main():
     print(f"circuit_code = {circuit_code}")
     print(f"model_code = {predicted['code']:.0f}")
     print(f"circuit_done_ms = {circuit['done_ms']:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.3f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ def main():
         result = subprocess.run(sys.argv[1:])
     except OSError as error:
         sys.exit(f"cputime: cannot run {sys.argv[1]}: {error.strerror}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.3f}")
     sys.exit(result.returncode)
 
 

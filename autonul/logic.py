@@ -94,7 +94,7 @@ def main():
         print(line, file=sys.stderr)
     for name in ORDER:
         print(f"{name} = {figures[name]}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.3f}")
 
 
 if __name__ == "__main__":

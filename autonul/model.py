@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from autonul.cputime import cpu_seconds
+from autonul.runtime import SteppingError, check_operating_points
 from autonul.trimgap import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,6 +95,10 @@ def run_blocks(run_dir, header, netlist):
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on the block runs (exit {result.returncode}), see {run_dir}/blocks.log")
+    try:
+        check_operating_points((run_dir / "blocks.log").read_text(errors="replace"))
+    except SteppingError as error:
+        raise ModelError(f"block runs: {error}, see {run_dir}/blocks.log") from None
     return read_points(points)
 
 
@@ -297,7 +302,7 @@ def main():
                  "v0_mv", "check_uv", "check_ratio", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv",
                  "shift_slope", "gain32"):
         print(f"{name} = {figures[name]:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.3f}")
 
 
 if __name__ == "__main__":

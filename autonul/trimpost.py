@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from autonul.runtime import ElapsedError, folder_seconds
+from autonul.runtime import ElapsedError, SteppingError, folder_seconds
 from autonul.trimgap import TrimDataError, figures, read_points
 
 DATA_FILE = "trim_points.txt"
@@ -16,8 +16,8 @@ def main():
         sys.exit("trimpost: SIGNOFF_DIR is not set")
     try:
         result = figures(read_points(Path(folder) / DATA_FILE))
-        seconds = folder_seconds(folder)
-    except (TrimDataError, ElapsedError, ValueError) as error:
+        seconds = folder_seconds(folder, operating_points=True)
+    except (TrimDataError, ElapsedError, SteppingError, ValueError) as error:
         sys.exit(f"trimpost: {error}")
 
     print(f"range_mv = {result['range'] * 1e3:.4f}")

@@ -9,6 +9,10 @@ Autonul op-amp as a unity-gain follower, loop gain by double injection
 .include ../circuits/compmirror.spice
 .include ../circuits/gmref.spice
 
+* The offset is read at the default reltol, stated here, and the post script
+* fails a run whose log shows a fallback from gmin stepping.
+.option reltol=1e-3
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vrefsrc refsrc 0 0.70

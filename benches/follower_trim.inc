@@ -9,8 +9,10 @@
 .include ../circuits/compmirror.spice
 .include ../circuits/gmref.spice
 
-* KLU solves the operating points about 12% faster than Sparse.
-.option klu
+* KLU solves the operating points about 12% faster than Sparse. The offsets are
+* read in uV at the default reltol, stated here, and the post script fails a run
+* whose log shows a fallback from gmin stepping.
+.option reltol=1e-3 klu
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}

@@ -5,7 +5,8 @@
 * before them draws mismatch. The decks that include this file put the run's
 * header and netlist first.
 
-* KLU as in the whole-circuit decks, reltol as for the comparator there
+* KLU as in the whole-circuit decks, reltol as for the comparator there. The
+* model bench fails a run whose log shows a fallback from gmin stepping.
 .option reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCES

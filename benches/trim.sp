@@ -2,6 +2,10 @@ Autonul trim DAC, op-amp offset at the trim points as a follower through the res
 
 .include follower_trim.inc
 
+* Currents at the leaves' pins, through the zero-volt sources that .probe adds,
+* so that they read the same from a schematic and from an extracted layout.
+.probe i(xgm,1) i(xgm,4) i(xlad,1)
+
 .control
 set num_threads=1
 set numdgt=12
@@ -27,8 +31,8 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
 
   * GMREF CURRENTS
   if $code = 0
-    let gmref_idd = (@m.xgm.xmt.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xpd.msky130_fd_pr__pfet_01v8[id]) * 1e6
-    let divider = abs(@r.xgm.xrx1.x0.rbody[i]) * 1e6
+    let gmref_idd = i(xgm:vdd) * 1e6
+    let divider = i(xgm:ref) * 1e6
     echo "gmref_idd_ua = $&gmref_idd"
     echo "gmref_divider_ua = $&divider"
   end
@@ -46,7 +50,7 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
     let replica_vsd_a = v(xgm.cs) - v(xgm.na)
     let replica_vsd_b = v(xgm.cs) - v(xgm.nb)
     let vbt = v(vbt)
-    let ladder_bias = @m.xgm.xpd.msky130_fd_pr__pfet_01v8[id] * 1e6
+    let ladder_bias = i(xlad:vdd) * 1e6
     echo "ladder_bias_code{$code}_ua = $&ladder_bias"
     echo "replica_vsd_a_code{$code}_v = $&replica_vsd_a"
     echo "replica_vsd_b_code{$code}_v = $&replica_vsd_b"

@@ -46,7 +46,8 @@ XMP2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=300 L=1 nf=75 ad=44.08 as=44.08 p
 * 2.4 pF, GBW 11 MHz at tt, gain-32 bandwidth above 200 kHz at ss 125 C with cap high.
 * The metal3 bottom plate (second terminal) is on OUT, away from the substrate noise at CZ.
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-* nulling resistor 4.4 kOhm against 1/gm2 of 0.5 kOhm, zero near p2
+* nulling resistor 4.4 kOhm against 1/gm2 of 1 kOhm, left-half-plane zero near
+* 20 MHz, about p2
 XRZ CZ D2 VSS sky130_fd_pr__res_high_po_1p41 l=17.65
 
 .ends opamp

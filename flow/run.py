@@ -116,4 +116,4 @@ for corner in corners:
 print(f"violations = {drc + antennas}")
 print(f"setup_slack_ns = {min(setup):.4f}")
 print(f"hold_slack_ns = {min(hold):.4f}")
-print(f"cpu_s = {cpu_seconds():.1f}")
+print(f"cpu_s = {cpu_seconds():.3f}")

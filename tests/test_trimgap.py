@@ -238,3 +238,13 @@ def test_post_fails_on_a_bad_or_missing_file(tmp_path, case):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "trimpost:" in done.stderr
+
+
+def test_post_fails_when_an_operating_point_left_gmin_stepping(tmp_path):
+    (tmp_path / "trim_points.txt").write_text((CASES / "trim_points_tt.txt").read_text())
+    # head and tail of a trim run at ss_cold with gmin stepping switched off
+    (tmp_path / "run.log").write_text((CASES / "ngspice_source_stepping.log").read_text())
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "left gmin stepping" in done.stderr
