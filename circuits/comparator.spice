@@ -15,10 +15,15 @@ XMCKP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT PAIR
-* lvt for a 0.70 V common mode, 4 um2 each keeps the worst of 30 offsets near 10 mV
-XM1 DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt for a 0.70 V common mode, 4 um2 a side keeps the worst of 30 offsets near 10 mV
+* Each side is two 4/0.5 units, drawn A B B A with a dummy at each end.
+XM1A DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second unit of XM1
+XM1B DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to XM1
-XM2 DM INM TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2A DM INM TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second unit of XM2
+XM2B DM INM TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CROSS-COUPLED LATCH
 * standard Vt, so DP and DM rise further before the latch closes and the pair
@@ -69,19 +74,5 @@ XMRN2 RQ Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMRP1 QB RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror of XMSP2
 XMRP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATES
-* short local routing, a few fF on each driven net
-Cw1 CKB VSS 3f
-Cw2 TAIL VSS 2f
-Cw3 DP VSS 2f
-Cw4 DM VSS 2f
-Cw5 LP VSS 2f
-Cw6 LM VSS 2f
-Cw7 RSTN VSS 1f
-Cw8 SETN VSS 1f
-Cw9 QB VSS 1f
-* Q leaves the block towards the logic
-Cw10 Q VSS 5f
 
 .ends
