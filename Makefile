@@ -3,7 +3,7 @@ COSIM := build/cosim
 .PHONY: all layout calib flow record crossings test results datasheet clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := opamp compmirror ladder collectors fbnet comparator
+DRAWN := opamp compmirror ladder collectors fbnet inswitch comparator
 
 all: build/sar_cosim.so layout
 

@@ -84,9 +84,4 @@ XSAP REF CALT AP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8
 XSAZ OUT ENZ AM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSAR REF ENR AM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRING
-* routes to the op-amp inputs
-CwAP AP VSS 3f
-CwAM AM VSS 3f
-
 .ends inswitch
