@@ -1,9 +1,9 @@
 COSIM := build/cosim
 
-.PHONY: all layout calib flow record crossings test results datasheet clean
+.PHONY: all layout floorplan calib flow record crossings test results datasheet clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := opamp compmirror ladder collectors fbnet inswitch comparator
+DRAWN := opamp gmref compmirror ladder collectors fbnet inswitch comparator
 
 all: build/sar_cosim.so layout
 
@@ -30,6 +30,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	test -f $@
+
+# FLOORPLAN
+# Route capacitors of the top level from the drawn leaves, written into
+# circuits/autonul.spice and doc/floorplan.rst.
+floorplan: layout
+	python3 doc/floorplan.py
 
 # CALIBRATION AT THE TYPICAL CORNER
 # The nominal circuit alone, on one thread, with the drawn blocks extracted.

@@ -9,14 +9,16 @@ XMT CS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.
 * that gm follows gm1 over process, supply and temperature. Four units a side
 * bring one sigma of the replica's offset to about 4% of VX (9% with one unit).
 * The gate at REF - VX carries more current and drives the output side.
-XRA1 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRA2 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRA3 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRA4 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRB1 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRB2 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRB3 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRB4 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Junction areas are those of the drawn unit, four fingers of 10 um with the
+* drain on the two inner strips.
+XRA1 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRA2 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRA3 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRA4 NA REF CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRB1 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRB2 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRB3 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRB4 NB REFX CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * REF DIVIDER
 * VX = REF / 34, 20.6 mV, well below 2 n UT so that the pair stays linear.

@@ -13,14 +13,16 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=5
 * lvt, well on the common source, four 40/2 a side for gm1 0.18 mS at 12 uA.
 * gm/Id of this device saturates near 16, so the tail carries 24 uA rather than 20.
 * placed A B B A over B A A B with a dummy at each row end (A drives D2, B drives D1)
-XMA1 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA3 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA4 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB1 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB2 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB3 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB4 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Junction areas are those of the drawn unit, four fingers of 10 um with the
+* drain on the two inner strips.
+XMA1 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMA2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMA3 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMA4 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB1 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB2 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB3 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB4 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * DEGENERATED LOAD
 * two 32/2 a side, 128 um2 of gate against flicker, Vgs near 0.6 V at 14 uA
