@@ -3,7 +3,7 @@ COSIM := build/cosim
 .PHONY: all layout floorplan calib flow record crossings test results datasheet clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := opamp gmref compmirror ladder collectors fbnet inswitch comparator
+DRAWN := opamp gmref compmirror ladder collectors fbnet inswitch comparator digbuf
 
 all: build/sar_cosim.so layout
 

@@ -12,9 +12,4 @@ XMN2 Y AB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * twice the NMOS width for a symmetric edge
 XMP2 Y AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-* local node and the short run to the bridge
-Cw1 AB VSS 1f
-Cw2 Y VSS 5f
-
 .ends
