@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench from the project's root, once for each corner
 and mismatch sample. The block deck includes the run's header and netlist, so the
-model sees the extracted core and the sample's mismatch.
+model sees the extracted leaves and the sample's mismatch.
 """
 
 import math

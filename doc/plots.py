@@ -306,23 +306,23 @@ def main():
              "Calibration transient at tt, gain 32, inputs at REF through the Hall plate model. "
              "OUT - REF is drawn on a scale that is linear within 1 mV and logarithmic beyond, and the "
              "code is read from TRIM[11:0] at VDD/2. The 1 mV input step at 1.5 ms measures the gain. "
-             "Whole circuit on the extracted core, from "
+             "Whole circuit with every leaf extracted, from "
              f"{origin(calib)}."),
             ("plot_correction.png",
              "Correction values near zero at tt, 27 C, as sums of the single-bit weights of the trim "
              "bench, sorted. The legend gives the largest gap inside the whole correction window. "
-             f"Extracted core, from {origin(trim)}."),
+             f"Every leaf extracted, from {origin(trim)}."),
             ("plot_closed_loop.png",
              "Closed-loop response at each gain setting at tt, 27 C, into 10 pF parallel 20 kOhm, "
-             "from a differential signal at the Hall plate's sense contacts. Extracted core, from "
+             "from a differential signal at the Hall plate's sense contacts. Every leaf extracted, from "
              f"{origin(closed)}."),
             ("plot_startup.png",
              "Supply ramp and gmref's output VBT in the calibration transient at tt. VBT is up well "
              "before the reset release, and later trim edges kick it for a few microseconds. Whole "
-             f"circuit on the extracted core, from {origin(calib)}."),
+             f"circuit with every leaf extracted, from {origin(calib)}."),
             ("plot_drift.png",
              "Offset change at -40 and 125 C with the code held from a 27 C calibration, against the "
-             f"untrimmed offset of the same mismatch sample at tt ({len(drift)} samples). Extracted core, "
+             f"untrimmed offset of the same mismatch sample at tt ({len(drift)} samples). Every leaf extracted, "
              f"from {origin(next(path for path in drift_folder.iterdir() if path.is_dir()) / 'run.log')}."),
         ]
         if not args.no_record:

@@ -2,11 +2,10 @@
 """Copy the specification table of the last whole signoff run into README.md.
 
 signoff's Status column says "on the schematic" whenever any block of a bench
-is a schematic. Here every transistor bench runs the drawn blocks (opamp,
-compmirror, ladder, collectors) extracted from their layouts and the others
-from their schematics, so the Status column is rewritten to say where each
-row's figure comes from: the extracted core, the model, the logic bench or the
-flow. The verdict (met, missed, measured, not measured) is signoff's, unchanged.
+is a schematic. Every leaf is drawn, so such a row fails here. The Status
+column is rewritten to say where each row's figure comes from: every leaf
+extracted, the model, the logic bench or the flow. The verdict (met, missed,
+measured, not measured) is signoff's, unchanged.
 """
 
 import re
@@ -24,11 +23,11 @@ END = "<!-- end of results -->"
 # Where a bench's figure comes from, for the benches that are not ngspice decks.
 SOURCE = {
     "model": "model",
-    "agree": "model against the extracted core",
+    "agree": "model against every leaf extracted",
     "logic": "logic bench",
     "flow": "flow",
 }
-EXTRACTED = "extracted core"
+EXTRACTED = "every leaf extracted"
 
 VERDICT = re.compile(r"^(met|missed|measured|not measured)(?: on the schematic)?( \(stretch\))?$")
 
@@ -58,6 +57,8 @@ def status(cell, source):
     if not match:
         raise ValueError(f"unknown status {cell!r}")
     verdict, stretch = match.group(1), match.group(2) or ""
+    if "on the schematic" in cell and source != SOURCE["logic"] and source != SOURCE["flow"]:
+        raise ValueError(f"a leaf ran from its schematic: {cell!r}")
     if verdict == "not measured":
         return f"not measured: {source} not built{stretch}"
     return f"{verdict}, {source}{stretch}"
@@ -85,11 +86,11 @@ def rewrite(table, sources):
 def section(lines):
     intro = ("Figures from `signoff run signoff/autonul.toml`, the whole run at "
              "every corner, temperature and mismatch sample. The Status column "
-             "says where each figure comes from: \"extracted core\" means that "
-             "opamp, compmirror, ladder and collectors ran as extracted from their "
-             "layouts and gmref, trimdrive, fbnet, inswitch, comparator and digbuf as "
-             "schematics. A row with no limit has no worst value, so read its "
-             "Least and Greatest columns.")
+             "says where each figure comes from: \"every leaf extracted\" means that "
+             "all ten leaves ran as extracted from their layouts (capacitance only), "
+             "with the top level's route capacitors taken from the floorplan, since "
+             "the top level itself is not drawn. A row with no limit has no worst "
+             "value, so read its Least and Greatest columns.")
     return "\n".join([BEGIN, "", intro, "", *lines, "", END])
 
 

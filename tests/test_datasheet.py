@@ -113,9 +113,9 @@ def test_whole_run_without_the_model_lists_it_as_not_run(whole_run):
     rows = {row[0]: row for row in cells(blocks["characteristics"])}
     assert [row[-1] for name, row in rows.items() if name.startswith(MODEL_ROW)] == ["not run, model"]
     assert rows[next(name for name in rows if name.startswith("Input-referred noise"))][-1] == \
-        "missed, extracted core (stretch)"
+        "missed, every leaf extracted (stretch)"
     after = cells(blocks["after_trim"])
-    assert after[1] == ["tt", "calib", "extracted core", "-27.112", "2", "-22.5162", "-18.6588"]
+    assert after[1] == ["tt", "calib", "every leaf extracted", "-27.112", "2", "-22.5162", "-18.6588"]
     assert after[2][:4] == ["tt", "model", "model", "not run"]
     before = cells(blocks["before_trim"])
     assert before[0][1:3] == ["Nominal, -40 C", "Nominal, 27 C"]

@@ -22,9 +22,9 @@ def test_every_row_of_the_configuration_has_a_source():
 def test_status_names_the_source_and_keeps_the_verdict():
     sources = {"Deck row": results.EXTRACTED, "Model row": "model", "Stretch row": results.EXTRACTED}
     lines = results.rewrite(CASE, sources)
-    assert lines[2].endswith("| met, extracted core |")
+    assert lines[2].endswith("| met, every leaf extracted |")
     assert lines[3].endswith("| not measured: model not built |")
-    assert lines[4].endswith("| missed, extracted core (stretch) |")
+    assert lines[4].endswith("| missed, every leaf extracted (stretch) |")
 
 
 def test_unknown_row_fails():
@@ -33,7 +33,14 @@ def test_unknown_row_fails():
 
 
 def test_unknown_status_fails():
-    garbled = CASE.replace("met on the schematic", "passed somehow")
+    garbled = CASE.replace("| met |", "| passed somehow |")
     sources = {"Deck row": results.EXTRACTED, "Model row": "model", "Stretch row": results.EXTRACTED}
     with pytest.raises(ValueError, match="unknown status"):
         results.rewrite(garbled, sources)
+
+
+def test_row_from_a_schematic_fails():
+    schematic = CASE.replace("| met |", "| met on the schematic |")
+    sources = {"Deck row": results.EXTRACTED, "Model row": "model", "Stretch row": results.EXTRACTED}
+    with pytest.raises(ValueError, match="ran from its schematic"):
+        results.rewrite(schematic, sources)
