@@ -3,7 +3,7 @@ COSIM := build/cosim
 .PHONY: all layout floorplan calib flow record crossings test results datasheet clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := opamp gmref compmirror ladder collectors fbnet inswitch comparator digbuf
+DRAWN := opamp gmref compmirror ladder collectors fbnet inswitch comparator digbuf trimdrive
 
 all: build/sar_cosim.so layout
 
@@ -24,7 +24,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic would load a cell left by an earlier run and draw over it, so the
 # block's own cells are removed first.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/tap_rail.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 \

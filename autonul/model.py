@@ -36,6 +36,12 @@ PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS)) + tuple(f"u{bit}
 
 POINT = re.compile(r"^(\w+) = (\S+)$")
 
+# The block deck bisects the comparator's offset over +-48 mV to 0.375 mV. An
+# offset beyond the range ends within half a step of its edge, which is not
+# a measurement.
+COMPARATOR_RANGE = 48e-3
+COMPARATOR_STEP = 0.375e-3
+
 
 class ModelError(RuntimeError):
     """A block run or the model failed, or its output could not be read."""
@@ -147,6 +153,9 @@ def parameters(points):
     v0 = offsets[0]
     weights = [offsets[1 << bit] - v0 for bit in range(BITS)]
     bow_a, bow_b, fit_error = fit_bow(v0, weights, offsets)
+    if abs(points["comparator"]) > COMPARATOR_RANGE - COMPARATOR_STEP:
+        raise ModelError(f"comparator offset {points['comparator'] * 1e3:.4f} mV is at the edge of "
+                         f"the block deck's +-{COMPARATOR_RANGE * 1e3:.0f} mV bisection")
     params = {"v0": v0}
     params.update({f"w{bit}": weight for bit, weight in enumerate(weights)})
     params.update({f"u{bit}": offsets[TOP_CODE + (1 << bit)] - offsets[TOP_CODE] for bit in range(TOP)})

@@ -2,6 +2,10 @@ Autonul offset drift after a 27 C calibration, per mismatch sample
 
 .include follower_trim.inc
 
+* TRIM CODE
+* The search sets the code on TRIMCODE with alter.
+vcode trimcode 0 0
+
 .control
 set num_threads=1
 set numdgt=12
@@ -16,12 +20,7 @@ set weight = 2048
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   let trial = $code + $weight
   set trial = "$&trial"
-  let rest = $trial
-  foreach b 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = (rest - 2 * floor(rest / 2)) * vdd_level
-    alter vtrim$b dc = $&level
-    let rest = floor(rest / 2)
-  end
+  alter vcode dc = $trial
   op
   if v(out) - v(ref) <= 0
     set code = $trial
@@ -31,12 +30,7 @@ foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
 end
 
 * HOLD THE CODE
-let rest = $code
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11
-  let level = (rest - 2 * floor(rest / 2)) * vdd_level
-  alter vtrim$b dc = $&level
-  let rest = floor(rest / 2)
-end
+alter vcode dc = $code
 op
 let offset = v(out) - v(ref)
 set offset_27 = "$&offset"

@@ -1,4 +1,4 @@
-* Op-amp held as a follower through the reset switches, trim bits from sources vtrim0 to vtrim11
+* Op-amp held as a follower through the reset switches, trim bits from the code on node TRIMCODE
 
 .include ../circuits/opamp.spice
 .include ../circuits/inswitch.spice
@@ -11,7 +11,11 @@
 
 * KLU solves the operating points about 12% faster than Sparse. The offsets are
 * read in uV at the default reltol, stated here, and the post script fails a run
-* whose log shows a fallback from gmin stepping.
+* whose log shows a fallback from gmin stepping. At this reltol a point stops
+* within about 0.2% of the offset of the one that reltol 1e-5 gives (37 uV at
+* code 0, tt -40 C): the trim gap, a difference between near codes, moved by
+* under 0.1 uV, and the drift is read at a code whose offset is a few hundred
+* uV at most.
 .option reltol=1e-3 klu
 
 * SUPPLIES AND REFERENCES
@@ -28,21 +32,22 @@ rg1 vdd g1 1k
 rg0 vdd g0 1k
 
 * TRIM LEVELS
-* The decks set each bit's source to 0 or vdd_level with alter, so that the
-* circuit is read only once.
-.csparam vdd_level = {vdd}
-vtrim0 trimsrc0 0 0
-vtrim1 trimsrc1 0 0
-vtrim2 trimsrc2 0 0
-vtrim3 trimsrc3 0 0
-vtrim4 trimsrc4 0 0
-vtrim5 trimsrc5 0 0
-vtrim6 trimsrc6 0 0
-vtrim7 trimsrc7 0 0
-vtrim8 trimsrc8 0 0
-vtrim9 trimsrc9 0 0
-vtrim10 trimsrc10 0 0
-vtrim11 trimsrc11 0 0
+* Bit b of the code on node TRIMCODE (one volt a code step), at 0 or vdd through
+* the logic's 1 kOhm; the 0.5 keeps floor clear of rounding. The deck drives
+* TRIMCODE: the trim bench sweeps its points with dc, the drift bench sets each
+* code of its search with alter.
+btrim0 trimsrc0 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 1) - 2 * floor((v(trimcode) + 0.5) / 2))
+btrim1 trimsrc1 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 2) - 2 * floor((v(trimcode) + 0.5) / 4))
+btrim2 trimsrc2 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 4) - 2 * floor((v(trimcode) + 0.5) / 8))
+btrim3 trimsrc3 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 8) - 2 * floor((v(trimcode) + 0.5) / 16))
+btrim4 trimsrc4 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 16) - 2 * floor((v(trimcode) + 0.5) / 32))
+btrim5 trimsrc5 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 32) - 2 * floor((v(trimcode) + 0.5) / 64))
+btrim6 trimsrc6 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 64) - 2 * floor((v(trimcode) + 0.5) / 128))
+btrim7 trimsrc7 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 128) - 2 * floor((v(trimcode) + 0.5) / 256))
+btrim8 trimsrc8 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 256) - 2 * floor((v(trimcode) + 0.5) / 512))
+btrim9 trimsrc9 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 512) - 2 * floor((v(trimcode) + 0.5) / 1024))
+btrim10 trimsrc10 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 1024) - 2 * floor((v(trimcode) + 0.5) / 2048))
+btrim11 trimsrc11 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 2048) - 2 * floor((v(trimcode) + 0.5) / 4096))
 rtrim0 trimsrc0 trim0 1k
 rtrim1 trimsrc1 trim1 1k
 rtrim2 trimsrc2 trim2 1k

@@ -28,7 +28,7 @@ vstep sensen senseb 0
 * MODES
 * CAL = 1, AZ = 1 is the reset follower, CAL = 1, AZ = 0 detection, CAL = 0 the
 * amplifier at gain 32. The control section sets these sources and the trim
-* levels with alter, so the netlist is read once.
+* point with alter, so the netlist is read once.
 .csparam vdd_level = {vdd}
 vcal cal 0 {vdd}
 vaz az 0 {vdd}
@@ -36,18 +36,28 @@ vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
 
 * TRIM LEVELS
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 0
-vtrim6 trim6 0 0
-vtrim7 trim7 0 0
-vtrim8 trim8 0 0
-vtrim9 trim9 0 0
-vtrim10 trim10 0 0
-vtrim11 trim11 0 0
+* Bit b of the code on node TRIMCODE (one volt a code step), at 0 or vdd; the
+* 0.5 keeps floor clear of rounding.
+btrim0 trim0 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 1) - 2 * floor((v(trimcode) + 0.5) / 2))
+btrim1 trim1 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 2) - 2 * floor((v(trimcode) + 0.5) / 4))
+btrim2 trim2 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 4) - 2 * floor((v(trimcode) + 0.5) / 8))
+btrim3 trim3 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 8) - 2 * floor((v(trimcode) + 0.5) / 16))
+btrim4 trim4 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 16) - 2 * floor((v(trimcode) + 0.5) / 32))
+btrim5 trim5 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 32) - 2 * floor((v(trimcode) + 0.5) / 64))
+btrim6 trim6 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 64) - 2 * floor((v(trimcode) + 0.5) / 128))
+btrim7 trim7 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 128) - 2 * floor((v(trimcode) + 0.5) / 256))
+btrim8 trim8 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 256) - 2 * floor((v(trimcode) + 0.5) / 512))
+btrim9 trim9 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 512) - 2 * floor((v(trimcode) + 0.5) / 1024))
+btrim10 trim10 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 1024) - 2 * floor((v(trimcode) + 0.5) / 2048))
+btrim11 trim11 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 2048) - 2 * floor((v(trimcode) + 0.5) / 4096))
+
+* TRIM POINTS
+* Point k of vindex puts the k-th point of this table on TRIMCODE: the 29
+* follower points in the order of the control section, then 4095.
+vindex trimindex 0 0
+btrimcode trimcode 0 v = pwl(v(trimindex), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64, 8,128, 9,256,
++ 10,512, 11,1024, 12,2048, 13,2049, 14,2050, 15,2052, 16,2056, 17,2064, 18,2080, 19,2112,
++ 20,2176, 21,2304, 22,2560, 23,3072, 24,1023, 25,1536, 26,2047, 27,2211, 28,2688, 29,4095)
 
 * COMPARATOR STIMULUS
 * The comparator sees CIN in place of OUT, set from REF, and one STROBE edge.
@@ -83,26 +93,25 @@ echo "" > block_points.txt
 * FOLLOWER AT THE TRIM POINTS
 * Code 0 and each bit alone give v0 and the weights, 2048 with each lower bit the
 * weights on top of bit 11, and 1023, 1536 and 2047 the bow below 2048. The model
-* is not built from 2211 and 2688, which check it near the calibrated codes.
+* is not built from 2211 and 2688, which check it near the calibrated codes. The
+* points are solved in one dc sweep, not one op each: a sweep that stops early
+* leaves the later points out, and the model bench then fails.
+destroy all
+dc vindex 0 28 1
+let follower = v(out) - v(ref)
+let points = length(follower)
+let k = 0
 foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 2049 2050 2052 2056 2064 2080 2112 2176 2304 2560 3072 1023 1536 2047 2211 2688
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = (rest - 2 * floor(rest / 2)) * vdd_level
-    alter vtrim$bit dc = $&level
-    let rest = floor(rest / 2)
+  if k < points
+    let follower_$code = follower[k]
+    print follower_$code >> block_points.txt
   end
-  destroy all
-  op
-  let follower_$code = v(out) - v(ref)
-  print follower_$code >> block_points.txt
+  let k = k + 1
 end
 
 * OPEN LOOP AT CODE 2048
 * The loop is closed for DC through lbreak and opened for AC by it.
-foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  alter vtrim$bit dc = 0
-end
-alter vtrim11 dc = $&vdd_level
+alter vindex dc = 12
 destroy all
 ac dec 50 0.1 100meg
 let gain = mag(v(out) / v(amx))
@@ -117,10 +126,8 @@ print p1 >> block_points.txt
 * The offset at code 0 is negative and drives OUT low, at 4095 high.
 alter vaz dc = 0
 foreach code 0 4095
-  let level = $code / 4095 * vdd_level
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    alter vtrim$bit dc = $&level
-  end
+  let index = 29 * $code / 4095
+  alter vindex dc = $&index
   destroy all
   op
   let rail_$code = v(out) - v(ref)
@@ -133,13 +140,13 @@ alter vaz dc = $&vdd_level
 * gain from the 1 mV step between two operating points, as in calib. Both codes
 * leave the gain-32 output well inside its swing.
 alter vcal dc = 0
-foreach code 2048 3072
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = (rest - 2 * floor(rest / 2)) * vdd_level
-    alter vtrim$bit dc = $&level
-    let rest = floor(rest / 2)
+foreach index 12 23
+  if $index = 12
+    set code = 2048
+  else
+    set code = 3072
   end
+  alter vindex dc = $index
   alter vstep dc = 0
   destroy all
   op
@@ -156,25 +163,23 @@ alter vstep dc = 0
 alter vcal dc = $&vdd_level
 
 * COMPARATOR OFFSET
-* Bisection on CIN - REF over +-24 mV, seven STROBE edges to 0.4 mV, in one
+* Bisection on CIN - REF over +-48 mV, eight STROBE edges to 0.375 mV, in one
 * transient that stops 90 ns after each rising edge, sets CIN for the next edge
 * and resumes, so the circuit is solved once. CMP is 1 when CIN - REF is above
 * the offset. The op-amp waits at its lower rail in detection, which keeps the
 * steps long. The threshold moves by about 0.3 mV with the op-amp's state and
 * the step limit, a fraction of a uV at the input.
 alter vaz dc = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  alter vtrim$bit dc = 0
-end
-set low = -24e-3
-set high = 24e-3
+alter vindex dc = 0
+set low = -48e-3
+set high = 48e-3
 set middle = 0
 alter vcin dc = 0
 set next = 190e-9
 destroy all
 stop when time > $next
-tran 10n 1.5u
-repeat 7
+tran 10n 2u
+repeat 8
   let last = length(v(cmp)) - 1
   if v(cmp)[last] > half
     set high = $middle

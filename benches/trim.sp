@@ -6,55 +6,66 @@ Autonul trim DAC, op-amp offset at the trim points as a follower through the res
 * so that they read the same from a schematic and from an extracted layout.
 .probe i(xgm,1) i(xgm,4) i(xlad,1)
 
+* TRIM POINTS
+* Point k of the sweep of vindex puts the k-th trim point on TRIMCODE: code 0,
+* each bit alone and all ones give the weights, and the multi-bit codes after
+* them show how far the DAC is from the sum of its weights.
+vindex trimindex 0 0
+btrimcode trimcode 0 v = pwl(v(trimindex), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64,
++ 8,128, 9,256, 10,512, 11,1024, 12,2048, 13,4095, 14,1023, 15,2047, 16,3071, 17,3072)
+
 .control
 set num_threads=1
 set numdgt=12
 
-* One operating point per trim point, with the bits set by alter on their sources.
-* Offsets go to trim_points.txt through print, which keeps 12 digits where echo
-* keeps 6. The previous plot is destroyed first, so that an operating point that
-* fails leaves its line out instead of repeating the last one.
+* One dc sweep over the trim points, not one op a point: with the extracted trim
+* driver, op fell back to source stepping at tt -40 C and ss_cold 27 C, and the
+* sweep did in none of the nine runs of the trim driver's configuration, with the
+* gap within 0.01 uV of op's. Offsets go to trim_points.txt through
+* print, which keeps 12 digits where echo keeps 6. A sweep that stops early
+* leaves the later points out, and the post script then fails.
+dc vindex 0 17 1
+let offset = v(out) - v(ref)
+let points = length(offset)
 echo "" > trim_points.txt
-* code 0, each bit alone and all ones give the weights. The multi-bit codes after
-* them show how far the DAC is from the sum of its weights.
+let k = 0
 foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 4095 1023 2047 3071 3072
-  destroy all
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = (rest - 2 * floor(rest / 2)) * vdd_level
-    alter vtrim$bit dc = $&level
-    let rest = floor(rest / 2)
+  if k < points
+    let offset_$code = offset[k]
+    print offset_$code >> trim_points.txt
   end
-  op
-  let offset_$code = v(out) - v(ref)
-  print offset_$code >> trim_points.txt
+  let k = k + 1
+end
 
-  * GMREF CURRENTS
-  if $code = 0
-    let gmref_idd = i(xgm:vdd) * 1e6
-    let divider = i(xgm:ref) * 1e6
-    echo "gmref_idd_ua = $&gmref_idd"
-    echo "gmref_divider_ua = $&divider"
+* GMREF CURRENTS AT CODE 0
+let gmref_idd = i(xgm:vdd)[0] * 1e6
+let divider = i(xgm:ref)[0] * 1e6
+echo "gmref_idd_ua = $&gmref_idd"
+echo "gmref_divider_ua = $&divider"
+
+* HEADROOM AT THE ENDS, codes 0 and 4095 (points 0 and 13)
+let k = 0
+foreach code 0 4095
+  if $code = 4095
+    let k = 13
   end
-
-  * HEADROOM AT THE ENDS
-  if $code = 0 or $code = 4095
-    let ladder_vsd = v(vdd) - v(xlad.n11)
-    let collector_vds_min = min(v(ma), v(mb))
-    let collector_gate_max = max(v(la), v(lb))
-    let mirror_vsd_min = v(vdd) - max(v(d1), v(d2))
+  if k < points
+    let ladder_vsd = v(vdd)[k] - v(xlad.n11)[k]
+    let collector_vds_min = min(v(ma)[k], v(mb)[k])
+    let collector_gate_max = max(v(la)[k], v(lb)[k])
+    let mirror_vsd_min = v(vdd)[k] - max(v(d1)[k], v(d2)[k])
     echo "ladder_vsd_code{$code}_v = $&ladder_vsd"
     echo "collector_vds_min_code{$code}_v = $&collector_vds_min"
     echo "collector_gate_max_code{$code}_v = $&collector_gate_max"
     echo "mirror_vsd_min_code{$code}_v = $&mirror_vsd_min"
-    let replica_vsd_a = v(xgm.cs) - v(xgm.na)
-    let replica_vsd_b = v(xgm.cs) - v(xgm.nb)
-    let vbt = v(vbt)
-    let ladder_bias = i(xlad:vdd) * 1e6
+    let replica_vsd_a = v(xgm.cs)[k] - v(xgm.na)[k]
+    let replica_vsd_b = v(xgm.cs)[k] - v(xgm.nb)[k]
+    let vbt_level = v(vbt)[k]
+    let ladder_bias = i(xlad:vdd)[k] * 1e6
     echo "ladder_bias_code{$code}_ua = $&ladder_bias"
     echo "replica_vsd_a_code{$code}_v = $&replica_vsd_a"
     echo "replica_vsd_b_code{$code}_v = $&replica_vsd_b"
-    echo "vbt_code{$code}_v = $&vbt"
+    echo "vbt_code{$code}_v = $&vbt_level"
   end
 end
 

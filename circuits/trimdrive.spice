@@ -79,31 +79,4 @@ XPA11 GA11 TRIM11 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=
 XNB11 GB11 GA11 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB11 GB11 GA11 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRING
-* steering lines across the ladder array
-CwGA0 GA0 VSS 5f
-CwGA1 GA1 VSS 5f
-CwGA2 GA2 VSS 5f
-CwGA3 GA3 VSS 5f
-CwGA4 GA4 VSS 5f
-CwGA5 GA5 VSS 5f
-CwGA6 GA6 VSS 5f
-CwGA7 GA7 VSS 5f
-CwGA8 GA8 VSS 5f
-CwGA9 GA9 VSS 5f
-CwGA10 GA10 VSS 5f
-CwGA11 GA11 VSS 5f
-CwGB0 GB0 VSS 5f
-CwGB1 GB1 VSS 5f
-CwGB2 GB2 VSS 5f
-CwGB3 GB3 VSS 5f
-CwGB4 GB4 VSS 5f
-CwGB5 GB5 VSS 5f
-CwGB6 GB6 VSS 5f
-CwGB7 GB7 VSS 5f
-CwGB8 GB8 VSS 5f
-CwGB9 GB9 VSS 5f
-CwGB10 GB10 VSS 5f
-CwGB11 GB11 VSS 5f
-
 .ends trimdrive

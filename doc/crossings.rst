@@ -40,10 +40,9 @@ corners:
 
 The benches that sweep temperature (follower, closed, loop, trim) run -40, 27
 and 125 C at each of these corners; calib runs at the corner's own
-temperature. Every bench ran with the opamp, compmirror, ladder and
-collectors extracted from their layouts and the other blocks (gmref among
-them) from their schematics, without mismatch. The command, run on 2026-12-24
-(8 min 19 s wall on 8 cores, which the end of a whole run shared):
+temperature. Every bench ran with all ten leaves extracted from their
+layouts, without mismatch. The command, run on 2026-12-24 (about 5 min 20 s
+wall on 8 cores, AMD EPYC, which two single-thread bench runs shared):
 
 ::
 
@@ -62,25 +61,24 @@ of its own; calib runs it inside the whole circuit.
 What each run printed
 ---------------------
 
-Each row line as signoff printed it (signoff says "on the schematic" because
-gmref, trimdrive, inswitch, fbnet, comparator and digbuf stay schematics):
+Each row line as signoff printed it:
 
 ::
 
-    row pm_follower, met on the schematic: 61.162 deg (at least 50) at slow_passive_low temp=125; 12 values from 61.162 to 81.707
-    row bw_gain32, met on the schematic: 230.596 kHz (at least 200) at fast_passive_high temp=125; 12 values from 230.6 to 472.33
-    row gain4, met on the schematic: 4.06189 (at least 3.4, at most 4.6) at fast_passive_high temp=125; 12 values from 3.9421 to 4.0619
-    row gain8, met on the schematic: 7.79642 (at least 6.8, at most 9.2) at slow_passive_low temp=-40; 12 values from 7.7964 to 8.1623
-    row gain16, met on the schematic: 15.2623 (at least 13.6, at most 18.4) at slow_passive_low temp=-40; 12 values from 15.262 to 16.444
-    row gain32, met on the schematic: 29.3616 (at least 27.2, at most 36.8) at slow_passive_low temp=-40; 12 values from 29.362 to 33.273
-    row pm_loop, met on the schematic: 70.8349 deg (at least 50) at slow_passive_low gain=4 temp=125; 48 values from 70.835 to 91.309
-    row trim_range, met on the schematic: 14.8362 mV (at least 10) at slow_cold temp=-40; 12 values from 14.836 to 18.007
-    row trim_gap, met on the schematic: 35.601 uV (at most 80) at fast_passive_high temp=27; 12 values from 27.897 to 35.601
-    row offset_cal_tt, met on the schematic: 21.8308 uV (at most 200) at slow_cold; 4 values from 0.63199 to 21.831
-    row offset_cal, met on the schematic: 21.8308 uV (at most 200) at slow_cold; 4 values from 0.63199 to 21.831
-    row done_time, met on the schematic: 1.315 ms (at most 1.5) at slow_cold; 4 values from 1.315 to 1.315
-    row calib_gain, met on the schematic: 29.3522 (at least 27.2, at most 36.8) at slow_passive_low; 4 values from 29.352 to 32.989
-    row strobe_margin, met on the schematic: 24.98 us (at least 20) at slow_cold; 4 values from 24.98 to 24.987
+    row pm_follower, met: 61.2229 deg (at least 50) at slow_passive_low temp=125; 12 values from 61.223 to 81.756
+    row bw_gain32, met: 229.984 kHz (at least 200) at fast_passive_high temp=125; 12 values from 229.98 to 474.1
+    row gain4, met: 4.06667 (at least 3.4, at most 4.6) at fast_passive_high temp=125; 12 values from 3.9387 to 4.0667
+    row gain8, met: 7.78391 (at least 6.8, at most 9.2) at slow_passive_low temp=-40; 12 values from 7.7839 to 8.1774
+    row gain16, met: 15.2205 (at least 13.6, at most 18.4) at slow_passive_low temp=-40; 12 values from 15.22 to 16.484
+    row gain32, met: 29.2527 (at least 27.2, at most 36.8) at slow_passive_low temp=-40; 12 values from 29.253 to 33.361
+    row pm_loop, met: 70.8311 deg (at least 50) at slow_passive_low gain=4 temp=125; 48 values from 70.831 to 91.316
+    row trim_range, met: 14.8232 mV (at least 10) at slow_cold temp=-40; 12 values from 14.823 to 18.016
+    row trim_gap, met: 35.621 uV (at most 80) at fast_passive_high temp=27; 12 values from 27.909 to 35.621
+    row offset_cal_tt, met: 22.1821 uV (at most 200) at slow_cold; 4 values from 0.70711 to 22.182
+    row offset_cal, met: 22.1821 uV (at most 200) at slow_cold; 4 values from 0.70711 to 22.182
+    row done_time, met: 1.315 ms (at most 1.5) at slow_cold; 4 values from 1.315 to 1.315
+    row calib_gain, met: 29.2433 (at least 27.2, at most 36.8) at slow_passive_low; 4 values from 29.243 to 33.076
+    row strobe_margin, met: 24.969 us (at least 20) at slow_cold; 4 values from 24.969 to 24.985
 
 Margins that the benches print beside the rows, least value over the
 crossing corners and temperatures:
@@ -98,7 +96,7 @@ crossing corners and temperatures:
      - slow_cold, -40 C
    * - follower
      - pm_az_deg, reset follower through the AZ switch
-     - 58.1 deg
+     - 58.2 deg
      - slow_passive_low, 125 C
    * - follower
      - dc_gain_db
@@ -110,15 +108,15 @@ crossing corners and temperatures:
      - slow_cold, -40 C
    * - trim
      - ladder_bias_code0_ua, gmref's bias of the ladder (greatest)
-     - 3.17 uA
-     - slow_cold, -40 C
+     - 3.12 uA
+     - fast_passive_high, -40 C
    * - trim
      - collector_gate_max_code0_v, LA or LB (greatest)
      - 0.569 V
-     - slow_cold, -40 C
+     - slow_passive_low, -40 C
    * - trim
      - collector_vds_min_code0_v
-     - 0.800 V
+     - 0.801 V
      - slow_cold, -40 C
    * - trim
      - mirror_vsd_min_code0_v
@@ -134,15 +132,15 @@ crossing corners and temperatures:
      - slow_cold, -40 C
    * - trim
      - gmref_divider_ua, current from REF (greatest)
-     - 1.009 uA
+     - 0.955 uA
      - slow_passive_low, -40 C
    * - trim
      - superposition_uv (printed, no limit)
-     - 570 uV worst
+     - 571 uV worst
      - fast_passive_high, -40 C
    * - calib
      - strobe_margin_us, STROBE to the sampling edge
-     - 24.98 us
+     - 24.97 us
      - slow_cold
    * - calib
      - gmref_settle_us, VBT within 5 mV after the 10 us supply ramp (greatest)
@@ -150,10 +148,10 @@ crossing corners and temperatures:
      - fast_passive_high
    * - calib
      - code (final)
-     - 2244 to 2400
+     - 2244 to 2401
      - fast_hot_low, fast_passive_high
 
 No block stopped working and no row was missed at a crossing corner, so no
-case was added as a row. gmref's divider draws 1.009 uA from REF at
-slow_passive_low, -40 C, 0.9% above the 1 uA of the plan, which no row holds.
-It is listed in signoff/pending.
+case was added as a row. gmref's divider draws 0.955 uA from REF at most, at
+slow_passive_low, -40 C, inside the 1 uA of the plan, and gmref's bias of the
+ladder stays at or below 3.12 uA, inside the 4 uA of the plan.

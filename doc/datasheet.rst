@@ -142,58 +142,58 @@ factor of 2:
      - Setting 32
    * - tt
      - -40
-     - 3.98281
-     - 7.94079
-     - 15.7829
-     - 31.2287
+     - 3.98205
+     - 7.93689
+     - 15.767
+     - 31.1879
    * - tt
      - 27
-     - 3.99077
-     - 7.96783
-     - 15.8709
-     - 31.4975
+     - 3.99127
+     - 7.96816
+     - 15.8665
+     - 31.4772
    * - tt
      - 125
-     - 4.00725
-     - 8.02041
-     - 16.034
-     - 31.9712
+     - 4.0103
+     - 8.02936
+     - 16.0533
+     - 31.9943
    * - ss_cold
      - -40
-     - 4.00765
-     - 8.02864
-     - 16.107
-     - 32.454
+     - 4.0062
+     - 8.02217
+     - 16.0802
+     - 32.3653
    * - ss_cold
      - 27
-     - 4.01469
-     - 8.05369
-     - 16.1913
-     - 32.7208
+     - 4.01455
+     - 8.05162
+     - 16.1767
+     - 32.6551
    * - ss_cold
      - 125
-     - 4.03105
-     - 8.10795
-     - 16.3672
-     - 33.2673
+     - 4.03353
+     - 8.11484
+     - 16.3779
+     - 33.2504
    * - ff_hot
      - -40
-     - 3.94728
-     - 7.81539
-     - 15.3313
-     - 29.6068
+     - 3.94687
+     - 7.81297
+     - 15.3239
+     - 29.6119
    * - ff_hot
      - 27
-     - 3.95555
-     - 7.84312
-     - 15.4196
-     - 29.8658
+     - 3.95636
+     - 7.84474
+     - 15.4228
+     - 29.8884
    * - ff_hot
      - 125
-     - 3.96708
-     - 7.87913
-     - 15.5216
-     - 30.1061
+     - 3.97036
+     - 7.88895
+     - 15.5466
+     - 30.1651
 
 .. end gains
 
@@ -212,17 +212,17 @@ project row within 15% of 32:
      - Least of samples
      - Greatest of samples
    * - tt
-     - 31.4865
+     - 31.4661
      - 8
-     - 30.9812
-     - 31.9294
+     - 31.013
+     - 31.7943
    * - ss_cold
-     - 32.4403
+     - 32.3517
      - none
      -
      -
    * - ff_hot
-     - 30.0805
+     - 30.1397
      - none
      -
      -
@@ -327,7 +327,7 @@ apply.
 .. begin run
 
 The tables come from the whole run ``signoff run signoff/autonul.toml`` of
-2026-12-24. Benches that this run did not simulate are listed as not run.
+2026-12-25. Benches that this run did not simulate are listed as not run.
 
 .. end run
 
@@ -347,20 +347,20 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - Status
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit)
      - at most 200
-     - 13.333
+     - 13.31
      - uV
      - tt
-     - 13.333
-     - 13.333
-     - met, extracted core
+     - 13.31
+     - 13.31
+     - met, every leaf extracted
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core)
      - at most 200
-     - 13.333
+     - 26.507
      - uV
-     - tt
-     - 0.23736
-     - 13.333
-     - met, extracted core
+     - ff_hot
+     - 0.76967
+     - 26.507
+     - met, every leaf extracted
    * - Done flag after reset release (whole circuit)
      - at most 1.5
      - 1.315
@@ -368,95 +368,95 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - tt
      - 1.315
      - 1.315
-     - met, extracted core
+     - met, every leaf extracted
    * - Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset)
      - at most 200
-     - 41.321
+     - 20.875
      - uV
-     - tt sample 29
-     - 0.9262
-     - 41.321
+     - tt sample 15
+     - 0.5949
+     - 20.875
      - met, model
    * - Model offset after calibration against the whole circuit at the same corner
      - at most 60
-     - 0.82605
+     - 1.7316
      - uV
      - ff_hot
-     - 0.61346
-     - 0.82605
-     - met, model against the extracted core
+     - 0.55867
+     - 1.7316
+     - met, model against every leaf extracted
    * - Correction range, half span, input-referred
      - at least 10
-     - 14.825
+     - 14.813
      - mV
      - ss_cold temp=-40
-     - 14.825
-     - 17.771
-     - met, extracted core
+     - 14.813
+     - 17.78
+     - met, every leaf extracted
    * - Distance from zero to the nearer end of the correction window, every sample
      - at least 0
-     - 9.8335
+     - 12.011
      - mV
-     - ss_cold sample 3
-     - 9.8335
-     - 19.09
-     - met, extracted core
+     - ss_cold sample 2
+     - 12.011
+     - 18.768
+     - met, every leaf extracted
    * - Largest gap between sorted correction values, input-referred
      - at most 80
-     - 35.708
+     - 35.728
      - uV
      - ff_hot temp=27
-     - 29.652
-     - 35.708
-     - met, extracted core
+     - 29.631
+     - 35.728
+     - met, every leaf extracted
    * - Largest gap between sorted correction values, every sample
      - at most 80
-     - 38.462
+     - 37.45
      - uV
-     - tt sample 24
-     - 22.089
-     - 38.462
-     - met, extracted core
+     - tt sample 12
+     - 25.853
+     - 37.45
+     - met, every leaf extracted
    * - Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core)
      - at least 200
-     - 246.47
+     - 246.53
      - kHz
      - ss_cold temp=125
-     - 246.47
-     - 464.13
-     - met, extracted core
+     - 246.53
+     - 464.14
+     - met, every leaf extracted
    * - Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core)
      - at least 50
-     - 62.66
+     - 62.727
      - deg
      - ff_hot temp=125
-     - 62.66
-     - 80.946
-     - met, extracted core
+     - 62.727
+     - 80.986
+     - met, every leaf extracted
    * - Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm
      - at least 50
-     - 71.643
+     - 71.486
      - deg
      - ff_hot gain=4 temp=-40
-     - 71.643
-     - 90.438
-     - met, extracted core
+     - 71.486
+     - 90.436
+     - met, every leaf extracted
    * - Supply current with the clock stopped, after calibration
      - at most 0.3
-     - 0.20097
+     - 0.21869
      - mA
      - tt
-     - 0.20097
-     - 0.20097
-     - met, extracted core
+     - 0.21869
+     - 0.21869
+     - met, every leaf extracted
    * - Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis)
      - at most 35
-     - 34.716
+     - 34.72
      - nV/rtHz
      - ff_hot
-     - 24.313
-     - 34.716
-     - met, extracted core (stretch)
+     - 24.303
+     - 34.72
+     - met, every leaf extracted (stretch)
    * - Failed checks of the self-checking Icarus bench of the calibration state machine against the model
      - at most 0
      - 0
@@ -499,131 +499,131 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, flow
    * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches)
      - at most 100
-     - 178.38
+     - 122.65
      - uV
-     - tt sample 4
-     - 14.819
-     - 178.38
-     - missed, extracted core (stretch)
+     - tt sample 18
+     - 10.022
+     - 122.65
+     - missed, every leaf extracted (stretch)
    * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners
      - at most 100
-     - 58.973
+     - 58.849
      - uV
      - ff_hot
-     - 32.107
-     - 58.973
-     - met, extracted core
+     - 32.268
+     - 58.849
+     - met, every leaf extracted
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit)
      - at most 200
-     - 36.102
+     - 16.31
      - uV
-     - tt sample 2
-     - 3.4141
-     - 36.102
-     - met, extracted core
+     - tt sample 6
+     - 1.1088
+     - 16.31
+     - met, every leaf extracted
    * - Model offset after calibration against the whole circuit, every mismatch sample at the typical corner
      - at most 60
-     - 4.0066
+     - 7.2437
      - uV
-     - tt sample 4
-     - 0.8024
-     - 4.0066
-     - met, model against the extracted core
+     - tt sample 2
+     - 0.2593
+     - 7.2437
+     - met, model against every leaf extracted
    * - Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 3.4, at most 4.6
-     - 3.9473
+     - 3.9469
      -
      - ff_hot temp=-40
-     - 3.9473
-     - 4.031
-     - met, extracted core
+     - 3.9469
+     - 4.0335
+     - met, every leaf extracted
    * - Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 6.8, at most 9.2
-     - 7.8154
+     - 7.813
      -
      - ff_hot temp=-40
-     - 7.8154
-     - 8.108
-     - met, extracted core
+     - 7.813
+     - 8.1148
+     - met, every leaf extracted
    * - Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 13.6, at most 18.4
-     - 15.331
+     - 15.324
      -
      - ff_hot temp=-40
-     - 15.331
-     - 16.367
-     - met, extracted core
+     - 15.324
+     - 16.378
+     - met, every leaf extracted
    * - Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 27.2, at most 36.8
-     - 29.607
+     - 29.612
      -
      - ff_hot temp=-40
-     - 29.607
-     - 33.267
-     - met, extracted core
+     - 29.612
+     - 33.25
+     - met, every leaf extracted
    * - Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it
      - at least 27.2, at most 36.8
-     - 30.081
+     - 30.14
      -
      - ff_hot
-     - 30.081
-     - 32.44
-     - met, extracted core
+     - 30.14
+     - 32.352
+     - met, every leaf extracted
    * - Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions
      - at least 20
-     - 24.971
+     - 24.972
      - us
      - ss_cold
-     - 24.971
-     - 24.987
-     - met, extracted core
+     - 24.972
+     - 24.984
+     - met, every leaf extracted
    * - Model offset at the whole circuit's final code less the whole circuit's offset
      - at least -60, at most 60
-     - -0.82605
+     - -1.7316
      - uV
      - ff_hot
-     - -0.82605
-     - 0.721
-     - met, model against the extracted core
+     - -1.7316
+     - 0.7793
+     - met, model against every leaf extracted
    * - Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner
      - at least -60, at most 60
-     - -4.0066
+     - 7.2437
      - uV
-     - tt sample 4
-     - -4.0066
-     - 2.7492
-     - met, model against the extracted core
+     - tt sample 2
+     - 0.2593
+     - 7.2437
+     - met, model against every leaf extracted
    * - Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values
      - at least -20, at most 20
-     - 0.68212
+     - 1.2108
      - uV
-     - tt
-     - 0.24191
-     - 0.68212
-     - met, model against the extracted core
+     - ff_hot
+     - 0.34401
+     - 1.2108
+     - met, model against every leaf extracted
    * - Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner
      - at least -20, at most 20
-     - 0.65294
+     - 0.76373
      - uV
      - tt sample 3
-     - 0.6282
-     - 0.65294
-     - met, model against the extracted core
+     - 0.65544
+     - 0.76373
+     - met, model against every leaf extracted
    * - Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0
      - at most 0.5
-     - 0.074748
+     - 0.074685
      -
      - ss_cold
-     - 0.0288
-     - 0.074748
+     - 0.0287
+     - 0.074685
      - met, model
    * - Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner
      - at most 200
-     - 35.299
+     - 14.199
      - uV
-     - tt sample 2
-     - 3.1955
-     - 35.299
+     - tt sample 1
+     - 4.7428
+     - 14.199
      - met, model
 
 .. end characteristics
@@ -712,24 +712,24 @@ samples:
    * - tt
      - -0.6435
      - -0.5606
-     - -0.5225
+     - -0.5226
      - 30
-     - -2.3462
-     - 0.7522
+     - -1.7794
+     - 0.4751
    * - ss_cold
-     - -0.7734
-     - -0.7234
-     - -0.6851
+     - -0.7732
+     - -0.7232
+     - -0.6850
      - 30
-     - -2.5762
-     - 0.5207
+     - -1.9819
+     - 0.2459
    * - ff_hot
-     - -0.4408
-     - -0.3413
-     - -0.2317
+     - -0.4410
+     - -0.3415
+     - -0.2319
      - 30
-     - -2.0267
-     - 1.1652
+     - -1.4558
+     - 0.8614
 
 .. end before_trim
 
@@ -749,43 +749,43 @@ Offset after trim in uV, signed:
      - Greatest of samples
    * - tt
      - calib
-     - extracted core
-     - -13.3327
+     - every leaf extracted
+     - -13.3096
      - 8
-     - -36.1015
-     - -3.41406
+     - -16.3098
+     - 5.54621
    * - tt
      - model
      - model
-     - -12.6117
+     - -12.5303
      - 30
-     - -41.3206
-     - 4.8068
+     - -19.8455
+     - 20.8752
    * - ss_cold
      - calib
-     - extracted core
-     - -0.237359
+     - every leaf extracted
+     - -0.769666
      - none
      -
      -
    * - ss_cold
      - model
      - model
-     - 0.3761
+     - -0.211
      - none
      -
      -
    * - ff_hot
      - calib
-     - extracted core
-     - -4.52785
+     - every leaf extracted
+     - 26.5066
      - none
      -
      -
    * - ff_hot
      - model
      - model
-     - -5.3539
+     - 24.775
      - none
      -
      -
@@ -804,125 +804,125 @@ Each mismatch sample at tt:
      - After trim (uV), calib
      - After trim (uV), model
    * - 1
-     - 0.0570
-     - -5.7605
-     - -3.1955
+     - 0.1415
+     - -14.4586
+     - -14.1993
    * - 2
-     - -0.5273
-     - -36.1015
-     - -35.2991
+     - -1.4817
+     - -11.9865
+     - -4.7428
    * - 3
-     - -1.2052
-     - -17.1878
-     - -14.4386
+     - 0.4674
+     - -14.5799
+     - -13.8966
    * - 4
-     - -1.8145
-     - -3.41406
-     - -7.4207
+     - -1.0666
+     - -11.018
+     - -9.342
    * - 5
-     - -0.4481
-     - -4.63362
-     - -2.9482
+     - 0.0796
+     - -8.50186
+     - 1.4884
    * - 6
-     - -1.4240
-     - -8.69773
-     - -3.9287
+     - -1.0275
+     - -16.3098
+     - 5.8813
    * - 7
-     - 0.2994
-     - -12.1448
-     - -12.2138
+     - -0.2353
+     - 5.54621
+     - 7.7351
    * - 8
-     - -0.3048
-     - -14.8369
-     - -15.2979
+     - -1.5319
+     - 1.1088
+     - 12.6521
    * - 9
-     - -0.1616
+     - -1.1151
      - not run
-     - -24.5449
+     - -3.4864
    * - 10
-     - -2.3462
+     - -1.1109
      - not run
-     - -19.5216
+     - -2.1658
    * - 11
-     - -0.7321
+     - 0.0219
      - not run
-     - -2.7844
+     - -12.3847
    * - 12
-     - -0.1245
+     - 0.2816
      - not run
-     - -14.1106
+     - -5.9408
    * - 13
-     - -1.0883
+     - -0.4936
      - not run
-     - -22.5187
+     - 5.6256
    * - 14
-     - -0.5618
+     - -1.7794
      - not run
-     - -16.6553
+     - -9.122
    * - 15
-     - -1.9093
+     - -1.2737
      - not run
-     - -8.3444
+     - 20.8752
    * - 16
-     - -1.0287
+     - 0.4751
      - not run
-     - -14.6997
+     - -9.8481
    * - 17
-     - -0.8278
+     - -0.5688
      - not run
-     - -13.8439
+     - -7.3893
    * - 18
-     - -1.9626
+     - -1.5098
      - not run
-     - -28.0347
+     - -11.0839
    * - 19
-     - -0.9328
+     - -0.2372
      - not run
-     - -33.0378
+     - -7.7562
    * - 20
-     - 0.7522
+     - -0.4757
      - not run
-     - -33.6216
+     - -9.8293
    * - 21
-     - 0.0138
+     - -0.7418
      - not run
-     - 4.8068
+     - 9.7839
    * - 22
-     - -1.2525
+     - -0.0837
      - not run
-     - 4.2662
+     - 6.9682
    * - 23
-     - -2.2992
+     - -0.9477
      - not run
-     - -0.9262
+     - 6.1982
    * - 24
-     - -1.8912
+     - -0.1858
      - not run
-     - -6.7731
+     - 14.5662
    * - 25
-     - 0.1520
+     - -0.4390
      - not run
-     - -5.0386
+     - 9.1923
    * - 26
-     - -0.2911
+     - 0.2280
      - not run
-     - -26.1927
+     - 0.5949
    * - 27
-     - -0.7573
+     - 0.3481
      - not run
-     - -8.979
+     - -19.8455
    * - 28
-     - -0.3164
+     - 0.4277
      - not run
-     - -13.6055
+     - -1.7215
    * - 29
-     - -0.2047
+     - -0.8293
      - not run
-     - -41.3206
+     - -13.9844
    * - 30
-     - 0.1515
+     - -0.3736
      - not run
-     - -29.4461
+     - -10.2074
 
 .. end typical_samples
 
@@ -952,58 +952,58 @@ current and the current that its divider draws from REF.
      - Divider from REF (uA)
    * - tt
      - -40
-     - 15.8084
-     - 3.19062
-     - 9.04167
-     - 0.846635
+     - 15.8094
+     - 3.10069
+     - 26.5939
+     - 0.801399
    * - tt
      - 27
-     - 16.3416
-     - 2.76861
-     - 8.67368
-     - 0.822891
+     - 16.3426
+     - 2.713
+     - 26.3882
+     - 0.778904
    * - tt
      - 125
-     - 17.0298
-     - 2.4643
-     - 8.43344
-     - 0.775981
+     - 17.0309
+     - 2.44976
+     - 26.3404
+     - 0.734464
    * - ss_cold
      - -40
-     - 14.8255
-     - 3.16751
-     - 8.91889
-     - 0.755662
+     - 14.8126
+     - 3.01901
+     - 25.9926
+     - 0.715281
    * - ss_cold
      - 27
-     - 15.4894
-     - 2.77019
-     - 8.61911
-     - 0.734467
+     - 15.4806
+     - 2.67348
+     - 26.0158
+     - 0.6952
    * - ss_cold
      - 125
-     - 16.2797
-     - 2.47339
-     - 8.40465
-     - 0.692591
+     - 16.2725
+     - 2.4288
+     - 26.0738
+     - 0.65553
    * - ff_hot
      - -40
-     - 16.7668
-     - 3.16595
-     - 9.04499
-     - 0.97708
+     - 16.7788
+     - 3.12238
+     - 26.8648
+     - 0.924895
    * - ff_hot
      - 27
-     - 17.1789
-     - 2.74627
-     - 8.67495
-     - 0.949689
+     - 17.1884
+     - 2.72526
+     - 26.6129
+     - 0.898943
    * - ff_hot
      - 125
-     - 17.7715
-     - 2.44394
-     - 8.43341
-     - 0.895571
+     - 17.7802
+     - 2.45586
+     - 26.5279
+     - 0.847673
 
 .. end span
 
@@ -1025,23 +1025,23 @@ DONE, measured up to the reset release at 60 us:
    * - tt
      - calib
      - 10
-     - 9.97402
-     - 9.97402
+     - 9.97596
+     - 9.97596
    * - tt
      - supply
      - 50
-     - 49.8623
-     - 49.8623
+     - 49.8643
+     - 49.8643
    * - ss_cold
      - calib
      - 10
-     - 9.97107
-     - 9.97107
+     - 9.97253
+     - 9.97253
    * - ff_hot
      - calib
      - 10
-     - 9.97664
-     - 9.97664
+     - 9.9791
+     - 9.9791
 
 .. end gmref_startup
 
@@ -1072,20 +1072,20 @@ is later work.
      - Greatest
      - Sample
    * - Change at -40 C
-     - -178.377
-     - 4
-     - 54.6884
-     - 21
-   * - Change at 125 C
-     - -123.242
-     - 21
-     - 145.841
-     - 4
-   * - Worst change
-     - 14.8194
+     - -122.653
+     - 18
+     - 24.3993
      - 26
-     - 178.377
-     - 4
+   * - Change at 125 C
+     - -60.3935
+     - 26
+     - 74.1005
+     - 18
+   * - Worst change
+     - 10.0217
+     - 13
+     - 122.653
+     - 18
 
 .. end drift_summary
 
@@ -1104,260 +1104,260 @@ is later work.
      - Worst (uV)
    * - ff_hot
      - nominal
-     - -0.3413
+     - -0.3415
      - 2248
-     - 21.214
-     - -54.2803
-     - 58.9733
-     - 58.9733
+     - 21.1225
+     - -54.2409
+     - 58.8493
+     - 58.8493
    * - ss_cold
      - nominal
-     - -0.7234
+     - -0.7232
      - 2325
-     - 3.62633
-     - -32.1066
-     - 13.8407
-     - 32.1066
+     - 3.94999
+     - -32.2684
+     - 13.9505
+     - 32.2684
    * - tt
      - 1
-     - 0.0570
-     - 2216
-     - 5.63206
-     - -46.9224
-     - -13.4939
-     - 46.9224
+     - 0.1415
+     - 2212
+     - 14.0628
+     - 0.2345
+     - -37.1492
+     - 37.1492
    * - tt
      - 2
-     - -0.5273
-     - 2306
-     - 7.30698
-     - 10.8829
-     - -50.9946
-     - 50.9946
+     - -1.4817
+     - 2386
+     - 11.6496
+     - -74.9493
+     - 61.3818
+     - 74.9493
    * - tt
      - 3
-     - -1.2052
-     - 2386
-     - 16.7703
-     - -84.6967
-     - 66.0151
-     - 84.6967
+     - 0.4674
+     - 2193
+     - 14.199
+     - -33.6868
+     - -12.7158
+     - 33.6868
    * - tt
      - 4
-     - -1.8145
-     - 2437
-     - 3.34496
-     - -178.377
-     - 145.841
-     - 178.377
+     - -1.0666
+     - 2345
+     - 10.7707
+     - -42.5005
+     - 17.4462
+     - 42.5005
    * - tt
      - 5
-     - -0.4481
-     - 2310
-     - 4.57235
-     - -40.6641
-     - 10.3647
-     - 40.6641
+     - 0.0796
+     - 2214
+     - 8.22309
+     - -13.7522
+     - -14.7688
+     - 14.7688
    * - tt
      - 6
-     - -1.4240
-     - 2380
-     - 8.42699
-     - -72.494
-     - 33.9022
-     - 72.494
+     - -1.0275
+     - 2341
+     - 15.8337
+     - -61.8507
+     - 20.7848
+     - 61.8507
    * - tt
      - 7
-     - 0.2994
-     - 2197
-     - 11.8161
-     - -40.1806
-     - -14.0824
-     - 40.1806
+     - -0.2353
+     - 2244
+     - 27.545
+     - -62.7505
+     - -25.2577
+     - 62.7505
    * - tt
      - 8
-     - -0.3048
-     - 2244
-     - 14.4421
-     - 5.74697
-     - -23.272
-     - 23.272
+     - -1.5319
+     - 2378
+     - 31.2651
+     - -69.5759
+     - 21.7996
+     - 69.5759
    * - tt
      - 9
-     - -0.1616
-     - 2241
-     - 19.4869
-     - -66.5679
-     - -16.8337
-     - 66.5679
+     - -1.1151
+     - 2369
+     - 5.03488
+     - -109.38
+     - 51.1044
+     - 109.38
    * - tt
      - 10
-     - -2.3462
-     - 2442
-     - 27.8263
-     - -89.2467
-     - 58.2625
-     - 89.2467
+     - -1.1109
+     - 2368
+     - 0.608882
+     - -95.7455
+     - 62.0938
+     - 95.7455
    * - tt
      - 11
-     - -0.7321
-     - 2337
-     - 2.73274
-     - -71.0165
-     - 45.0039
-     - 71.0165
+     - 0.0219
+     - 2216
+     - 14.376
+     - 12.8603
+     - -43.6304
+     - 43.6304
    * - tt
      - 12
-     - -0.1245
-     - 2225
-     - 21.6983
-     - -50.0022
-     - -30.5119
-     - 50.0022
+     - 0.2816
+     - 2196
+     - 7.76473
+     - -3.08087
+     - -37.2425
+     - 37.2425
    * - tt
      - 13
-     - -1.0883
-     - 2328
-     - 23.773
-     - -49.5683
-     - -19.2619
-     - 49.5683
+     - -0.4936
+     - 2310
+     - 8.81137
+     - -10.0217
+     - -2.52693
+     - 10.0217
    * - tt
      - 14
-     - -0.5618
-     - 2249
-     - 19.8385
-     - -4.7269
-     - -47.9274
-     - 47.9274
+     - -1.7794
+     - 2401
+     - 13.1365
+     - -92.1275
+     - 63.9074
+     - 92.1275
    * - tt
      - 15
-     - -1.9093
-     - 2401
-     - 11.3844
-     - -30.2297
-     - 16.9704
-     - 30.2297
+     - -1.2737
+     - 2373
+     - 16.8305
+     - -110.135
+     - 62.324
+     - 110.135
    * - tt
      - 16
-     - -1.0287
-     - 2354
-     - 15.8815
-     - -152.535
-     - 100.022
-     - 152.535
+     - 0.4751
+     - 2185
+     - 10.888
+     - -5.7801
+     - -26.4259
+     - 26.4259
    * - tt
      - 17
-     - -0.8278
-     - 2338
-     - 14.9427
-     - 28.3325
-     - -23.2554
-     - 28.3325
+     - -0.5688
+     - 2322
+     - 9.31962
+     - -69.919
+     - 42.1819
+     - 69.919
    * - tt
      - 18
-     - -1.9626
-     - 2440
-     - 10.8575
-     - -126.199
-     - 75.2134
-     - 126.199
+     - -1.5098
+     - 2385
+     - 11.9905
+     - -122.653
+     - 74.1005
+     - 122.653
    * - tt
      - 19
-     - -0.9328
-     - 2341
-     - 5.79084
-     - -80.6901
-     - 58.7815
-     - 80.6901
+     - -0.2372
+     - 2244
+     - 9.83968
+     - -29.0646
+     - -11.9751
+     - 29.0646
    * - tt
      - 20
-     - 0.7522
-     - 2145
-     - 1.19781
-     - 27.9639
-     - -75.91
-     - 75.91
+     - -0.4757
+     - 2305
+     - 10.2451
+     - -3.5711
+     - -32.0743
+     - 32.0743
    * - tt
      - 21
-     - 0.0138
-     - 2216
-     - 27.8101
-     - 54.6884
-     - -123.242
-     - 123.242
+     - -0.7418
+     - 2337
+     - 13.2577
+     - -72.0814
+     - 39.4758
+     - 72.0814
    * - tt
      - 22
-     - -1.2525
-     - 2373
-     - 0.483755
-     - -69.3425
-     - 38.3659
-     - 69.3425
+     - -0.0837
+     - 2224
+     - 25.6937
+     - -55.1676
+     - -13.8737
+     - 55.1676
    * - tt
      - 23
-     - -2.2992
-     - 2566
-     - 1.81936
-     - -67.6147
-     - 56.6085
-     - 67.6147
+     - -0.9477
+     - 2339
+     - 7.1473
+     - -66.8582
+     - -16.7992
+     - 66.8582
    * - tt
      - 24
-     - -1.8912
-     - 2389
-     - 6.26185
-     - -82.249
-     - 37.2501
-     - 82.249
+     - -0.1858
+     - 2248
+     - 31.7549
+     - -70.5671
+     - 14.5464
+     - 70.5671
    * - tt
      - 25
-     - 0.1520
-     - 2211
-     - 6.55354
-     - -76.2647
-     - 0.68869
-     - 76.2647
+     - -0.4390
+     - 2310
+     - 7.46544
+     - -49.9151
+     - -10.4828
+     - 49.9151
    * - tt
      - 26
-     - -0.2911
-     - 2306
-     - 26.2376
-     - -2.9171
-     - -14.8194
-     - 14.8194
+     - 0.2280
+     - 2196
+     - 28.6527
+     - 24.3993
+     - -60.3935
+     - 60.3935
    * - tt
      - 27
-     - -0.7573
-     - 2338
-     - 8.74808
-     - -72.5924
-     - 4.67138
-     - 72.5924
+     - 0.3481
+     - 2197
+     - 19.6663
+     - -27.3962
+     - -49.9495
+     - 49.9495
    * - tt
      - 28
-     - -0.3164
-     - 2312
-     - 12.7619
-     - -59.2843
-     - 44.8657
-     - 59.2843
+     - 0.4277
+     - 2196
+     - 3.50072
+     - -13.2473
+     - -45.4017
+     - 45.4017
    * - tt
      - 29
-     - -0.2047
-     - 2243
-     - 11.1081
-     - -18.9005
-     - -36.7101
-     - 36.7101
+     - -0.8293
+     - 2338
+     - 17.076
+     - -28.5446
+     - 6.8629
+     - 28.5446
    * - tt
      - 30
-     - 0.1515
-     - 2210
-     - 29.9952
-     - -43.8584
-     - -31.1581
-     - 43.8584
+     - -0.3736
+     - 2306
+     - 10.6118
+     - -40.4948
+     - -24.3197
+     - 40.4948
 
 .. end drift_samples
 
@@ -1388,17 +1388,17 @@ path's share falls only with the ladder current.
      - ss_cold
      - ff_hot
    * - Total, input-referred
-     - 28.6849
-     - 24.3131
-     - 34.716
+     - 28.6795
+     - 24.3026
+     - 34.7203
    * - Input pair
      - 15.582
-     - 13.283
-     - 18.476
+     - 13.284
+     - 18.475
    * - NMOS load
      - 14.373
      - 10.946
-     - 19.113
+     - 19.112
    * - Load degeneration
      - 7.676
      - 5.777
@@ -1406,27 +1406,27 @@ path's share falls only with the ladder current.
    * - Second stage
      - 0.886
      - 0.803
-     - 1.666
+     - 1.665
    * - Bias mirror
      - 0.906
      - 0.854
-     - 1.605
+     - 1.606
    * - Tap and calibration switches
      - 3.407
      - 4.557
-     - 3.564
+     - 3.563
    * - Feedback network
-     - 8.449
-     - 7.789
-     - 9.291
+     - 8.453
+     - 7.779
+     - 9.308
    * - Hall plate, REF source and load
      - 5.756
      - 5.073
      - 6.625
    * - Trim path (drivers, ladder, collectors, mirrors)
-     - 14.028
-     - 12.368
-     - 15.811
+     - 14.014
+     - 12.352
+     - 15.814
    * - Other devices
      - 0.000
      - 0.000
@@ -1445,8 +1445,8 @@ Plots
    Calibration transient at tt, gain 32, inputs at REF through the Hall
    plate model. OUT - REF is drawn on a scale that is linear within 1 mV and
    logarithmic beyond, and the code is read from TRIM[11:0] at VDD/2. The 1
-   mV input step at 1.5 ms measures the gain. Whole circuit on the extracted
-   core, from the whole run ``signoff run signoff/autonul.toml`` of
+   mV input step at 1.5 ms measures the gain. Whole circuit with every leaf
+   extracted, from the whole run ``signoff run signoff/autonul.toml`` of
    2026-12-24.
 
 .. figure:: plot_correction.png
@@ -1454,15 +1454,15 @@ Plots
 
    Correction values near zero at tt, 27 C, as sums of the single-bit
    weights of the trim bench, sorted. The legend gives the largest gap
-   inside the whole correction window. Extracted core, from the whole run
-   ``signoff run signoff/autonul.toml`` of 2026-12-24.
+   inside the whole correction window. Every leaf extracted, from the whole
+   run ``signoff run signoff/autonul.toml`` of 2026-12-24.
 
 .. figure:: plot_closed_loop.png
    :width: 100%
 
    Closed-loop response at each gain setting at tt, 27 C, into 10 pF
    parallel 20 kOhm, from a differential signal at the Hall plate's sense
-   contacts. Extracted core, from the whole run ``signoff run
+   contacts. Every leaf extracted, from the whole run ``signoff run
    signoff/autonul.toml`` of 2026-12-24.
 
 .. figure:: plot_startup.png
@@ -1470,15 +1470,15 @@ Plots
 
    Supply ramp and gmref's output VBT in the calibration transient at tt.
    VBT is up well before the reset release, and later trim edges kick it for
-   a few microseconds. Whole circuit on the extracted core, from the whole
-   run ``signoff run signoff/autonul.toml`` of 2026-12-24.
+   a few microseconds. Whole circuit with every leaf extracted, from the
+   whole run ``signoff run signoff/autonul.toml`` of 2026-12-24.
 
 .. figure:: plot_drift.png
    :width: 100%
 
    Offset change at -40 and 125 C with the code held from a 27 C
    calibration, against the untrimmed offset of the same mismatch sample at
-   tt (30 samples). Extracted core, from the whole run ``signoff run
+   tt (30 samples). Every leaf extracted, from the whole run ``signoff run
    signoff/autonul.toml`` of 2026-12-24.
 
 .. figure:: plot_record.png
@@ -1486,7 +1486,7 @@ Plots
 
    Offsets after calibration of the normal draw of the model's 1000-offset
    record, with the specification's limit. Model, from ``make record`` of
-   2026-12-24.
+   2026-12-25.
 
 .. end plots
 

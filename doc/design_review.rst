@@ -5,7 +5,9 @@ The plan was reviewed once before any circuit existed, and a second reading
 of the plan added one case (R1 below). A later review of the layout, model,
 logic and fault plan added DR9 to DR12, a review of the built IP added
 DR13 to DR17, DR21, DR22 and DR25 to DR27, and a review of the drift, noise
-and repair plan added DR18 to DR20, DR23 and DR24. Each line gives the failing case, its
+and repair plan added DR18 to DR20, DR23 and DR24, and a review of CI on a
+second machine and of the leaves still to be drawn added DR28, DR30 and DR32.
+Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
 the benches named in the last column, run with the opamp, compmirror, ladder
 and collectors extracted from their layouts and the other blocks from their
@@ -15,7 +17,10 @@ made after gmref, the 12 kOhm load degeneration and the 40/4 collectors were
 built. DR1, DR2, DR17, DR18 to DR20, DR23, DR24 and DR27 cite it. The other rows keep the
 figures of the earlier runs of the same day that closed them, before those
 changes, and were not rerun one by one. Every row that covers them holds in
-the later whole run.
+the later whole run. DR28, DR30 and DR32 cite the last whole run of
+2026-12-24, made with all ten leaves extracted from their layouts, in which
+every row that covers the other cases holds as well, and signoff/pending
+lists the one stretch row that it misses (drift_after_27c).
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +342,54 @@ the later whole run.
        and each bench prints its time.
      - The README gives the whole run's time and the sum of its runs:
        59 min 18 s on 8 cores and 391 min of CPU time in the later whole run of 2026-12-24 (51 min 25 s and 358 min before gmref), still over the 30 and 150 minutes that the run aims at, so the overrun is in signoff/pending with the attempts in doc/failures.rst.
+   * - DR28
+     - The CPU-time wrapper's test asserted a cpu_s above zero, rounded to
+       0.1 s, for a child of about 50 ms. On a faster machine of 8 cores it
+       printed 0.0 and CI stopped in pytest after 24 s.
+     - high
+     - The wrapper prints cpu_s to the millisecond. Its sum of own and
+       children's usage is tested with known figures, and the printed figure
+       is held to at least the CPU time that the child reports of itself,
+       which holds at any speed. Every test was read for a figure that
+       depends on the machine: the logic bench's test no longer asserts its
+       cpu_s, the run-time tests read fixed logs, and the record's test
+       checks the date only.
+     - tests/test_cputime.py and tests/test_logic.py, and CI on a clean clone.
+   * - DR30
+     - ngspice falls back from gmin stepping to source stepping without
+       stopping, and those follower points lay up to 67 uV off
+       (trim_gap_mismatch 94.7 against 55.3 uV), yet no deck or post script
+       noticed, and the trim and drift decks ran at an unstated reltol.
+     - high
+     - The posts of trim, follower and drift and the model's block runs fail
+       when the log shows source stepping or a transient operating point,
+       and each of those decks states its reltol (1e-3, 1e-4 in the model's
+       block deck). With trimdrive extracted, op fell back at tt -40 C and
+       ss_cold 27 C, so the trim bench and the model's block deck now solve
+       their points in one dc sweep over a code node, which fell back in
+       none of the trim driver's nine runs and kept the gap within 0.01 uV
+       of op's. At reltol 1e-3 a point holds to about 0.2% of its offset
+       (37 uV at code 0, tt -40 C), which moves the gap by under 0.1 uV.
+     - tests/test_runtime.py and tests/test_trimgap.py (a logged trim run
+       with gmin stepping off fails), and a scratch copy with
+       ``gminsteps=0``: the trim bench at ss_cold, 9 samples and three
+       temperatures, failed in all 12 runs instead of printing gaps of up
+       to 79.3 uV (2026-12-24); with the dc sweep and every leaf extracted,
+       the same copy at ss_cold, 3 samples and three temperatures, failed in
+       all 6 runs (2026-12-25). No run of the last whole run fell back: its
+       trim, drift, follower and model logs show no source stepping and no
+       transient operating point.
+   * - DR32
+     - One 40/2 replica unit a side spreads the half span by about 10% (one
+       sigma), and ss_cold sample 28 reached 10.96 mV, 1 mV above the
+       locked 10 mV.
+     - medium
+     - Four 40/2 units a side in common centroid at the op-amp pair's
+       current density (tail 24 uA), with identical 4/8 load, diode and
+       output units. One sigma of the ladder bias over 30 samples at tt fell
+       from 8.8% to 3.9% in a scratch bench of gmref alone. The divider's
+       segments went to 27.5 kOhm, 0.955 uA at most at the crossing corners.
+     - trim_range and trim_cover over the samples (least half span 12.75 mV at
+       ss_cold sample 19, least trim_cover 12.01 mV, ladder bias 3.30 uA at
+       most at ss_cold, in the last whole run), and the
+       trim crossing runs of doc/crossings.rst.

@@ -76,7 +76,10 @@ Divider of gmref above 1 uA
   gmref's first divider, 35 segments of 20 kOhm (res_high_po 0.69/38.7),
   drew 1.27 uA from REF at ff, -40 C with res low in a scratch deck of the
   block. 34 segments of 26 kOhm (0.69/52) draw 0.98 uA there and set Vx to
-  REF/34, 20.6 mV, which also lifts the span by 3%.
+  REF/34, 20.6 mV, which also lifts the span by 3%. The crossing runs then
+  found 1.009 uA at slow_passive_low, -40 C. The segments went to 27.5 kOhm
+  (0.69/55), which keeps Vx and draws 0.955 uA there at most (trim at the four
+  crossing corners, every leaf but trimdrive extracted, 2026-12-24).
 
 Collector noise that does not fall with area
   With the collectors at 40/4 (two fingers) the trim path still gave
@@ -132,7 +135,36 @@ Span of the mismatch samples below 12.5 mV
   lie below the 12.5 mV that the plan sets, while the ladder bias rose to
   3.58 uA at ss_cold. A larger Vx shrinks the spread in proportion, and
   REF/26 with a 2:5 output mirror would keep the bias under 4 uA. It was not
-  run, and the shortfall is listed in signoff/pending.
+  run.
+
+  A scratch bench of the op-amp's bias and gmref alone, with a row of 30
+  samples at tt (``signoff sim`` of a scratch copy of the project, schematic),
+  printed the ladder bias of each sample. One sigma of the bias over the
+  samples, as a fraction of its mean, measures the replica's spread:
+
+  - one 40/2 unit a side, as built: 8.8%;
+  - two units a side (tail 12 uA, load and diode doubled): 6.8%;
+  - four units a side with the load and diode drawn four times wider
+    (16/8) and the three 4/8 output units: 3.7%, but the nominal bias fell
+    from 2.77 to 2.53 uA and its ratio to tt moved at ss_cold and ff_hot,
+    because the 16/8 diode and the 4/8 outputs no longer match;
+  - four units a side with every load, diode and output unit the same
+    4/8 device (twelve a side, four and three): 3.9%, with the nominal bias
+    unchanged at all three corners (2.77, 3.15 and 2.45 uA).
+
+  The last is built. Its tail carries 24 uA, so gmref draws 26 uA instead
+  of 9 uA, and the supply current rises by about 17 uA. A larger Vx was not
+  taken, because tanh compression of the replica, which follows
+  temperature, grows with it.
+
+Pin currents of an extracted leaf
+  The trim bench read gmref's supply current, its divider current and the
+  ladder bias from device names (``@m.xgm.xpd...``), which an extracted
+  layout renames (X0 to X133). The bench now reads currents at the leaves'
+  pins through the zero-volt sources that ``.probe i(xgm,1)`` and its like
+  insert, which read the same from a schematic and a layout; the offsets
+  moved by less than 0.01 nV. The ladder bias is now the ladder's own supply
+  current, 2.71 uA at tt against 2.77 uA in the bias diode.
 
 Trim bench precision
   ngspice's ``echo`` keeps six significant digits, about 0.1 uV on a 25 mV
@@ -225,6 +257,68 @@ Source stepping in the trim bench
   KLU in place of Sparse saves about 12% of each operating point with the
   same results to the printed digit.
 
+A fallback that nothing noticed
+  ngspice falls back from gmin stepping to source stepping, or to a
+  transient operating point, without stopping, and the trim, drift,
+  follower and model decks printed whatever it reached. The posts of the
+  trim, follower and drift benches and the model's block runs now fail when
+  the log shows either, and the decks state their reltol (1e-3, and 1e-4 in
+  the model's block deck). A scratch copy with ``gminsteps=0`` added to the
+  trim path include, run as the trim bench at ss_cold with 9 samples and the
+  three temperatures (2026-12-24), failed in all 12 runs with "an operating
+  point left gmin stepping", where it had printed gaps of up to 79.3 uV.
+
+Source stepping with the extracted trim driver
+  With trimdrive extracted, the trim bench's operating points fell back to
+  source stepping at tt -40 C and at ss_cold 27 C, and the check above
+  failed trim_gap there. Scratch copies of the tt -40 C deck (2026-12-24)
+  tried four ways to its 18 points:
+
+  - op with ``gminsteps=100``: had not finished after 10 minutes;
+  - op at reltol 1e-4 and 1e-5: fell back at 2 and at 8 points;
+  - op with ``itl1=500``: no fallback, but code 2048 lay 76 uV off the
+    figure that the other ways agree on;
+  - one dc sweep over the points, the bits set from a code node by
+    behavioural sources, at reltol 1e-3: no fallback, in 14 s against 25 s.
+
+  The trim bench and the model's block deck now sweep their points with dc.
+  The check still catches a fallback there: the scratch copy with
+  ``gminsteps=0``, run as the swept trim bench at ss_cold with 3 samples and
+  the three temperatures (2026-12-25), failed in all 6 runs. No run of the
+  trim driver's configuration fell back (nine runs), and where
+  op had not fallen back the gap stayed within 0.01 uV of op's (31.430
+  against 31.432 uV at ss_cold 27 C, 32.207 against 32.206 uV at tt -40 C).
+
+Operating points at reltol 1e-3 hold to about 0.2% of the offset
+  The same copies showed that at reltol 1e-3 an offset depends on the path
+  that reaches it. At code 0, tt -40 C, op read -16.4458 mV, and op at
+  reltol 1e-4 and 1e-5 and one dc sweep read -16.4084 mV within 0.01 uV:
+  37 uV, 0.23% of the offset, apart. The spread grows with the offset (8 uV
+  at code 2048, 30 uV at 4095). The trim gap, a difference between near
+  codes, moved by under 0.1 uV and the range by 0.2%, and tighter tolerances
+  fell back more often, so the trim and drift decks stay at reltol 1e-3 and
+  say so. The model's block deck runs at 1e-4.
+
+Systematic offset of the drawn comparator
+  The extracted comparator decides at +11.3 mV (CIN - REF, tt, nominal)
+  against 0.1 mV as a schematic, in a scratch deck of the comparator alone
+  that bisects with eleven strobes (2026-12-24). Without its extracted
+  capacitors it reads 0.08 mV. Removing one coupling capacitor at a time
+  moved the offset by up to 35 mV (CKB to LM, 1.62 fF): about 15 to 25 mV a
+  fF on LP and LM, because the weak-inversion pair leaves little signal when
+  the latch closes. The block routes every net on metal1 tracks stacked in
+  one channel, so a stub from the PMOS row crosses the tracks above its own
+  and not its partner's, and the two sides differ by 0.1 to 0.3 fF (LM to
+  RSTN 0.57 against LP to SETN 0.26 fF, INM to DM 0.90 against INP to DP
+  0.61 fF). Running each pair's tracks over the same span gave 12.8 mV and
+  was not kept. In detection the op-amp's gain of about 1940 divides the
+  offset to about 6 uV at the input, and offset_cal holds at the three
+  corners, but with mismatch the comparator's offset reached 23.1 mV in 16
+  samples at tt, near the block deck's +-24 mV bisection. The bisection now
+  spans +-48 mV and the model fails at its edge. A drawing of two mirrored
+  halves, each routing its own side's nets, would remove the systematic
+  part; it is not drawn yet.
+
 Other ways to faster operating points
   At a mismatch sample each follower operating point of the model deck took
   about 4.7 s (137 s for 29 points at tt sample 6, run alone), against
@@ -246,6 +340,14 @@ Other ways to faster operating points
   The default gmin stepping gives the same offsets to 0.01 uV at reltol
   from 1e-3 to 1e-7, so the benches keep it, and the whole run stays over
   its time budget (signoff/pending).
+
+CPU time rounded to zero on a fast machine
+  The CPU-time wrapper printed cpu_s to 0.1 s, and its test asserted a
+  figure above zero for a child of about 50 ms. On a faster machine it
+  printed 0.0 and CI stopped in pytest. The wrapper prints milliseconds, its
+  sum is tested with known usage figures, and the printed figure is held to
+  at least the CPU time that the child reports of itself. The logic bench's
+  test no longer asserts its cpu_s, which depends on the machine.
 
 No CPU time from ngspice
   This ngspice build answers ``rusage totalcputime`` with its elapsed time,
@@ -321,6 +423,31 @@ Bias diode vias in the op-amp
   The drain vias of the bias diode ran past the ends of the device strips
   into the gate strap and broke the metal1 spacing. Each via now stays
   inside its strip.
+
+Output inverters of the comparator drawn at the wrong width
+  The comparator's output-inverter NMOS were first drawn with the 1/0.15
+  logic unit against 0.5/0.15 in the schematic, and LVS failed on size.
+  They now take the 0.5/0.15 unit of the reset switches.
+
+Unequal DP and DM loads in the comparator
+  The first drawing of the A B B A pair gave DP 7.56 fF against 6.36 fF on
+  DM, because DP's track was longer, DP strips faced TAIL strips across the
+  unit gaps and the INM track ran beside DP. The unit drains were
+  reassigned so that DP faces DM, and the tracks below were reordered
+  (INP LP DP DM LM INM) with spans symmetric about the axis, for 9.53 and
+  9.75 fF.
+
+Integer division in a layout script
+  In digbuf's script ``$width / 2`` with integer widths gave 0, so two
+  devices were placed 0.5 um off onto their neighbours, and LVS found every
+  port shorted to the substrate. The script divides by 2.0.
+
+Port stubs of the switch block in the gain fault
+  In the copy that the gain_tap fault builds, the jogged XSP32 riser ended
+  on the same x as the now unconnected PT32 port stub and shorted PT16 to
+  PT32. Every port stub stops 0.5 um short of the jog level. A metal2 jog
+  drawn right to left was also too short, because the track procedure
+  padded its ends assuming x1 < x2; it pads by the smaller and larger ends.
 
 Model
 -----

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("opamp", "gmref", "compmirror", "ladder", "collectors", "fbnet", "inswitch", "comparator", "digbuf")
+BLOCKS = ("opamp", "gmref", "compmirror", "ladder", "collectors", "trimdrive", "fbnet", "inswitch", "comparator", "digbuf")
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 PIXELS = 800
 

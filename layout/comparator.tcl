@@ -171,13 +171,7 @@ foreach key [array names span] {
 
 # RAILS
 # VDD is an n-tap strip over the tail, VSS a p-tap strip under the NMOS row.
-proc tap_rail {y diffusion contact} {
-    rect $diffusion [expr {$::left + 0.2}] [expr {$y - 0.25}] [expr {$::right - 0.2}] [expr {$y + 0.25}]
-    rect $contact [expr {$::left + 0.4}] [expr {$y - 0.085}] [expr {$::right - 0.4}] [expr {$y + 0.085}]
-    rect locali [expr {$::left + 0.3}] [expr {$y - 0.2}] [expr {$::right - 0.3}] [expr {$y + 0.2}]
-    rect mcon [expr {$::left + 0.4}] [expr {$y - 0.085}] [expr {$::right - 0.4}] [expr {$y + 0.085}]
-    rect metal1 $::left [expr {$y - 0.25}] $::right [expr {$y + 0.25}]
-}
+source [file join [file dirname [info script]] tap_rail.tcl]
 tap_rail $rail(VDD) nsubdiff nsubdiffcont
 tap_rail $rail(VSS) psubdiff psubdiffcont
 

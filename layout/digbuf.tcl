@@ -102,13 +102,7 @@ rect metal1 [expr {$pitch + $output_x}] -0.115 $right 0.115
 
 # RAILS
 # VSS is a p-tap strip under the NMOS, VDD an n-tap strip over the PMOS.
-proc tap_rail {y diffusion contact} {
-    rect $diffusion [expr {$::left + 0.2}] [expr {$y - 0.25}] [expr {$::right - 0.2}] [expr {$y + 0.25}]
-    rect $contact [expr {$::left + 0.4}] [expr {$y - 0.085}] [expr {$::right - 0.4}] [expr {$y + 0.085}]
-    rect locali [expr {$::left + 0.3}] [expr {$y - 0.2}] [expr {$::right - 0.3}] [expr {$y + 0.2}]
-    rect mcon [expr {$::left + 0.4}] [expr {$y - 0.085}] [expr {$::right - 0.4}] [expr {$y + 0.085}]
-    rect metal1 $::left [expr {$y - 0.25}] $::right [expr {$y + 0.25}]
-}
+source [file join [file dirname [info script]] tap_rail.tcl]
 tap_rail $rail(VSS) psubdiff psubdiffcont
 tap_rail $rail(VDD) nsubdiff nsubdiffcont
 rect nwell $left $well_bottom $right $well_top

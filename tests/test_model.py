@@ -105,3 +105,19 @@ def test_code_outside_the_range_fails(compiled):
     write_case(compiled)
     with pytest.raises(model.ModelError, match="outside 0 to 4095"):
         model.at_code(compiled, 4096)
+
+
+def test_comparator_offset_inside_the_bisection_range_is_taken():
+    points = model.read_points(CASES / "block_points_tt_sample1.txt")
+    params, _ = model.parameters(points)
+    assert params["vc"] == points["comparator"]
+
+
+@pytest.mark.parametrize("offset", [47.8125e-3, -47.8125e-3])
+def test_comparator_offset_at_the_edge_of_the_bisection_fails(offset):
+    # block runs of tt sample 1, written by the model's block deck, with the
+    # comparator's figure replaced by the one that an offset beyond 48 mV gives
+    points = model.read_points(CASES / "block_points_tt_sample1.txt")
+    points["comparator"] = offset
+    with pytest.raises(model.ModelError, match="edge"):
+        model.parameters(points)

@@ -35,7 +35,7 @@ and from -40 to 125 C on the kit's 1.8 V devices.
 | Block | File | Contents |
 |---|---|---|
 | opamp | circuits/opamp.spice | bias mirror, lvt input pair (ABBA), degenerated NMOS load, second stage, Cc and Rz |
-| gmref | circuits/gmref.spice | replica of one lvt pair unit driven by REF/34, NMOS mirror load and difference diode, PMOS diode at VBT that biases the ladder source |
+| gmref | circuits/gmref.spice | replica of four lvt pair units a side driven by REF/34, NMOS mirror load and difference diode, PMOS diode at VBT that biases the ladder source |
 | compmirror | circuits/compmirror.spice | two lvt PMOS mirrors, L = 4 um |
 | ladder | circuits/ladder.spice | input source, twelve M/3M stages with steering pairs, terminator (typed out by circuits/gen_ladder.py) |
 | collectors | circuits/collectors.spice | NMOS collector diodes at LA and LB and their outputs, 40/4 units |
@@ -53,56 +53,59 @@ places gmref, trimdrive, ladder, collectors and compmirror in the order of
 circuits/autonul.spice, so that a mismatch sample draws the same values in the
 block decks and in the whole circuit.
 
-The ladder current follows gm1. gmref drives a replica of one 40/2 pair unit,
-with its tail at the input pair's current density, from REF and REF/34 below
-it. The difference current sinks into an NMOS diode, and a separate NMOS output
-mirrors it into the PMOS diode at VBT, which the ladder's input source mirrors.
-The correction half span is then a ratio of matched transconductances times a
-fixed fraction of REF, about 16 mV at every corner.
+The ladder current follows gm1. gmref drives a replica of four 40/2 pair units
+a side, drawn as the op-amp's pair and with its tail at the input pair's
+current density, from REF and REF/34 below it. The difference current sinks
+into an NMOS diode, and a separate NMOS output mirrors it into the PMOS diode at
+VBT, which the ladder's input source mirrors. The correction half span is then
+a ratio of matched transconductances times a fixed fraction of REF, about
+16 mV at every corner. Four units a side keep the replica's own offset to
+about 4% of REF/34 (one sigma), against 9% for one unit, so the span spreads
+half as much over the mismatch samples.
 
 ## Results
 
 <!-- results: written by doc/results.py -->
 
-Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from: "extracted core" means that opamp, compmirror, ladder and collectors ran as extracted from their layouts and gmref, trimdrive, fbnet, inswitch, comparator and digbuf as schematics. A row with no limit has no worst value, so read its Least and Greatest columns.
+Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, temperature and mismatch sample. The Status column says where each figure comes from: "every leaf extracted" means that all ten leaves ran as extracted from their layouts (capacitance only), with the top level's route capacitors taken from the floorplan, since the top level itself is not drawn. A row with no limit has no worst value, so read its Least and Greatest columns.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 13.333 | uV | tt | 13.333 | 13.333 | met, extracted core |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 13.333 | uV | tt | 0.23736 | 13.333 | met, extracted core |
-| Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, extracted core |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 41.321 | uV | tt sample 29 | 0.9262 | 41.321 | met, model |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 | 0.82605 | uV | ff_hot | 0.61346 | 0.82605 | met, model against the extracted core |
-| Correction range, half span, input-referred | at least 10 | 14.825 | mV | ss_cold temp=-40 | 14.825 | 17.771 | met, extracted core |
-| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 9.8335 | mV | ss_cold sample 3 | 9.8335 | 19.09 | met, extracted core |
-| Largest gap between sorted correction values, input-referred | at most 80 | 35.708 | uV | ff_hot temp=27 | 29.652 | 35.708 | met, extracted core |
-| Largest gap between sorted correction values, every sample | at most 80 | 38.462 | uV | tt sample 24 | 22.089 | 38.462 | met, extracted core |
-| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 246.47 | kHz | ss_cold temp=125 | 246.47 | 464.13 | met, extracted core |
-| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 62.66 | deg | ff_hot temp=125 | 62.66 | 80.946 | met, extracted core |
-| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 71.643 | deg | ff_hot gain=4 temp=-40 | 71.643 | 90.438 | met, extracted core |
-| Supply current with the clock stopped, after calibration | at most 0.3 | 0.20097 | mA | tt | 0.20097 | 0.20097 | met, extracted core |
-| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 34.716 | nV/rtHz | ff_hot | 24.313 | 34.716 | met, extracted core (stretch) |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 13.31 | uV | tt | 13.31 | 13.31 | met, every leaf extracted |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 26.507 | uV | ff_hot | 0.76967 | 26.507 | met, every leaf extracted |
+| Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, every leaf extracted |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 20.875 | uV | tt sample 15 | 0.5949 | 20.875 | met, model |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 | 1.7316 | uV | ff_hot | 0.55867 | 1.7316 | met, model against every leaf extracted |
+| Correction range, half span, input-referred | at least 10 | 14.813 | mV | ss_cold temp=-40 | 14.813 | 17.78 | met, every leaf extracted |
+| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 12.011 | mV | ss_cold sample 2 | 12.011 | 18.768 | met, every leaf extracted |
+| Largest gap between sorted correction values, input-referred | at most 80 | 35.728 | uV | ff_hot temp=27 | 29.631 | 35.728 | met, every leaf extracted |
+| Largest gap between sorted correction values, every sample | at most 80 | 37.45 | uV | tt sample 12 | 25.853 | 37.45 | met, every leaf extracted |
+| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 246.53 | kHz | ss_cold temp=125 | 246.53 | 464.14 | met, every leaf extracted |
+| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 62.727 | deg | ff_hot temp=125 | 62.727 | 80.986 | met, every leaf extracted |
+| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 71.486 | deg | ff_hot gain=4 temp=-40 | 71.486 | 90.436 | met, every leaf extracted |
+| Supply current with the clock stopped, after calibration | at most 0.3 | 0.21869 | mA | tt | 0.21869 | 0.21869 | met, every leaf extracted |
+| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 34.72 | nV/rtHz | ff_hot | 24.303 | 34.72 | met, every leaf extracted (stretch) |
 | Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | Unknown outputs of the calibration state machine after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, flow |
 | Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 14997 | ns | tt | 14997 | 14997 | met, flow |
 | Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 0.233 | ns | tt | 0.233 | 0.233 | met, flow |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches) | at most 100 | 178.38 | uV | tt sample 4 | 14.819 | 178.38 | missed, extracted core (stretch) |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners | at most 100 | 58.973 | uV | ff_hot | 32.107 | 58.973 | met, extracted core |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 36.102 | uV | tt sample 2 | 3.4141 | 36.102 | met, extracted core |
-| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 4.0066 | uV | tt sample 4 | 0.8024 | 4.0066 | met, model against the extracted core |
-| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9473 |  | ff_hot temp=-40 | 3.9473 | 4.031 | met, extracted core |
-| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.8154 |  | ff_hot temp=-40 | 7.8154 | 8.108 | met, extracted core |
-| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.331 |  | ff_hot temp=-40 | 15.331 | 16.367 | met, extracted core |
-| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.607 |  | ff_hot temp=-40 | 29.607 | 33.267 | met, extracted core |
-| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.081 |  | ff_hot | 30.081 | 32.44 | met, extracted core |
-| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.971 | us | ss_cold | 24.971 | 24.987 | met, extracted core |
-| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | -0.82605 | uV | ff_hot | -0.82605 | 0.721 | met, model against the extracted core |
-| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | -4.0066 | uV | tt sample 4 | -4.0066 | 2.7492 | met, model against the extracted core |
-| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 0.68212 | uV | tt | 0.24191 | 0.68212 | met, model against the extracted core |
-| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 0.65294 | uV | tt sample 3 | 0.6282 | 0.65294 | met, model against the extracted core |
-| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.074748 |  | ss_cold | 0.0288 | 0.074748 | met, model |
-| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 35.299 | uV | tt sample 2 | 3.1955 | 35.299 | met, model |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches) | at most 100 | 122.65 | uV | tt sample 18 | 10.022 | 122.65 | missed, every leaf extracted (stretch) |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners | at most 100 | 58.849 | uV | ff_hot | 32.268 | 58.849 | met, every leaf extracted |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 16.31 | uV | tt sample 6 | 1.1088 | 16.31 | met, every leaf extracted |
+| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 7.2437 | uV | tt sample 2 | 0.2593 | 7.2437 | met, model against every leaf extracted |
+| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9469 |  | ff_hot temp=-40 | 3.9469 | 4.0335 | met, every leaf extracted |
+| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.813 |  | ff_hot temp=-40 | 7.813 | 8.1148 | met, every leaf extracted |
+| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.324 |  | ff_hot temp=-40 | 15.324 | 16.378 | met, every leaf extracted |
+| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.612 |  | ff_hot temp=-40 | 29.612 | 33.25 | met, every leaf extracted |
+| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.14 |  | ff_hot | 30.14 | 32.352 | met, every leaf extracted |
+| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.972 | us | ss_cold | 24.972 | 24.984 | met, every leaf extracted |
+| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | -1.7316 | uV | ff_hot | -1.7316 | 0.7793 | met, model against every leaf extracted |
+| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | 7.2437 | uV | tt sample 2 | 0.2593 | 7.2437 | met, model against every leaf extracted |
+| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 1.2108 | uV | ff_hot | 0.34401 | 1.2108 | met, model against every leaf extracted |
+| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 0.76373 | uV | tt sample 3 | 0.65544 | 0.76373 | met, model against every leaf extracted |
+| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.074685 |  | ss_cold | 0.0287 | 0.074685 | met, model |
+| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 14.199 | uV | tt sample 1 | 4.7428 | 14.199 | met, model |
 
 <!-- end of results -->
 
@@ -115,10 +118,12 @@ DONE time and the CPU time of the run:
     make calib
 
 The calib bench simulates the whole circuit for 1.7 ms with the logic in
-d_cosim, with the opamp, compmirror, ladder and collectors extracted from their
-layouts. On 2026-12-24 `make calib` printed code 2313, offset_uv 13.333,
-done_ms 1.315, gmref_settle_us 9.974, run_s 113.8 (ngspice's elapsed time) and
-cpu_s 123.7 (the CPU time of signoff and ngspice together).
+d_cosim and every leaf extracted from its layout. On 2026-12-25, on a machine
+of 8 cores whose CPU model reads AMD EPYC, `make calib` printed code 2313,
+offset_uv 13.3096, done_ms 1.315, gmref_settle_us 9.976, run_s 57.85
+(ngspice's elapsed time) and cpu_s 65.703 (the CPU time of signoff and ngspice
+together), in 1 min 6 s of wall time. That calib run is the yardstick for the
+run times below: machines of 8 cores differ by up to four times.
 
 The tests, as CI runs them (pytest on the measurement code, then `signoff run`
 whole on each configuration in signoff/):
@@ -135,19 +140,18 @@ signoff/autonul.limits.toml, which is a locked copy. Only a run whose last line
 is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
-The whole run of `signoff run signoff/autonul.toml` on 2026-12-24 (extracted
-core, faults included) took 59 min 18 s of wall time on 8 cores, the crossing
-runs sharing the machine for its last 6 minutes, and 391 min of CPU time (user
-and system time of signoff and every simulator that it waited for, read from
-/proc while it ran). Its runs add up to 384 min (model 157, trim 100, agree
-51, calib 37, drift 24, the rest 15), and the four planted faults took 9 min of
-wall time after the rows. Both are over the 30 minutes and 150 minutes that
-the run aims at, and the overrun is listed in signoff/pending: a follower
-operating point of a mismatch sample costs about 5 s of gmin stepping here,
-and the faster ways tried moved the answer (doc/failures.rst). CI also runs
-signoff/opamp.toml, signoff/compmirror.toml, signoff/ladder.toml and
-signoff/collectors.toml, which check DRC, LVS and one row on each drawn block
-alone.
+The whole run of `signoff run signoff/autonul.toml` on 2026-12-24, with every
+leaf extracted and the faults included, took 20 min 32 s of wall time on the
+same machine (AMD EPYC, 8 cores, a calib run at tt in 1 min 6 s) and 140 min
+of CPU time (user and system time of signoff and every simulator that it
+waited for, printed by `python3 -m autonul.cputime`). Its runs add up to
+138 min (trim 46, model 39, agree 18, calib 17, drift 9, the rest 10), and the
+four planted faults took 2 min 9 s of wall time after the rows. An earlier
+whole run of the same day, before the last six leaves were drawn, took 59 min
+18 s and 391 min of CPU time on another machine of 8 cores. CI also runs
+the configuration of each drawn leaf (signoff/opamp.toml, gmref, compmirror,
+ladder, collectors, trimdrive, fbnet, inswitch, comparator and digbuf), which
+checks DRC, LVS and one row on that leaf alone.
 
 Each bench prints its time. The decks print run_s, the elapsed time that
 ngspice reports at the end of the run, because this ngspice build gives no CPU
@@ -165,11 +169,14 @@ The crossing runs, kept outside CI and recorded in doc/crossings.rst:
 
 ## Layout
 
-Four blocks are drawn, each by a short Magic Tcl script in layout/ that places
+Every leaf is drawn, each by a short Magic Tcl script in layout/ that places
 the kit's device generators and draws the wires with box and paint. Every
-bench of signoff/autonul.toml simulates them from their extracted layouts; the
-other blocks are simulated from their schematics. doc/layout_png.py (run with
-$PYTHON_EXE) draws the pictures from build/layout/.
+bench of signoff/autonul.toml simulates the leaves from their extracted
+layouts (capacitance only). The top level is not drawn. Its route capacitors
+come from a floorplan of the drawn leaves, which doc/floorplan.py reads from
+the leaves' layouts and writes into circuits/autonul.spice and
+doc/floorplan.rst (`make floorplan`); a test fails when the two disagree.
+doc/layout_png.py (run with $PYTHON_EXE) draws the pictures from build/layout/.
 
 | Block | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|
@@ -177,11 +184,23 @@ $PYTHON_EXE) draws the pictures from build/layout/.
 | compmirror | 57.73 x 14.06 | 812 | one row of eight 8/4 lvt units, the two mirrors interdigitated and mirrored about the row's centre (diode A, output B, output A, diode B, then the same in reverse), a dummy at each end, in one n-well whose top side is the VDD bus |
 | ladder | 64.05 x 86.05 | 5512 | regular array of identical 10/2.5 units (the twelve M/3M stages and the terminator) inside a ring of dummies, 111 units with 49 dummies; the input source, two 4/1 fingers of the bias diode's geometry, in column 0 beside the array |
 | collectors | 169.60 x 25.22 | 4277 | one row of 40/4 diode and output units (two fingers each) of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, dummies at both ends, substrate guard ring |
+| gmref | 164.40 x 61.43 | 10099 | replica pair drawn as the op-amp's array (40/2 lvt units, A B B A over B A A B, a dummy at each end of both rows) in one n-well strapped to CS; tail and ladder bias diode in one VDD well beside it; divider of 34 horizontal 0.69 um bars between a dummy at top and bottom; two rows of eighteen 4/8 NMOS units, A B A B A B D O O D B A B A B A between end dummies, gates facing a shared NA and NB channel |
+| fbnet | 32.67 x 30.27 | 989 | one row of 24 vertical 0.69 um res_high_po bars, one a segment, in one orientation, the P and N twins side by side (P1 N1 N2 P2, P3 N3 N4 P4 and on), a dummy at each end with both heads on VSS, every port on the tap edge that faces inswitch, substrate guard ring |
+| inswitch | 25.42 x 17.69 | 450 | one row of fourteen identical lvt 4/0.15 switches, each P switch mirrored about the centre from its N switch of the same gain (4, 8, 16, 32 outward), XSAP opposite XSAR, XSAZ opposite a dummy, a dummy at each end; decode gates in a row of their own above, the gain NOR3 gates centred on the axis, each enable reaching both switches of its pair over equal lengths |
+| comparator | 31.60 x 20.08 | 634 | input pair in common centroid, dummy A B B A dummy (A is XM1, B is XM2) with the tail on the axis; cross-coupled PMOS, latch NMOS, reset switches and output inverters mirrored about the same axis; clock inverter at the left end and SR latch at the right, in one n-well; every net on metal1 tracks in two channels, which leaves the sides 0.1 to 0.3 fF apart and a systematic offset of 11.3 mV (doc/failures.rst) |
+| trimdrive | 43.44 x 5.65 | 251 | twelve columns at the ladder's 3.62 um pitch, bit 11 on the left, each with its GA and GB inverters side by side in one row between a p-tap VSS rail and an n-tap VDD rail in one n-well; TRIM pins on the bottom edge, GA and GB pins on the top edge 0.5 um either side of each column centre, where the ladder's steering gate pins sit |
+| digbuf | 3.00 x 5.46 | 16 | two inverters side by side in one row at a 1.4 um pitch, each PMOS over its NMOS on one gate, between a p-tap VSS rail and an n-tap VDD rail in one n-well |
 
 ![opamp](doc/layout_opamp.png)
 ![compmirror](doc/layout_compmirror.png)
 ![ladder](doc/layout_ladder.png)
 ![collectors](doc/layout_collectors.png)
+![gmref](doc/layout_gmref.png)
+![fbnet](doc/layout_fbnet.png)
+![inswitch](doc/layout_inswitch.png)
+![comparator](doc/layout_comparator.png)
+![trimdrive](doc/layout_trimdrive.png)
+![digbuf](doc/layout_digbuf.png)
 
 ## Planted faults
 
@@ -194,8 +213,8 @@ checks that the named check fails there.
 | comparator_polarity | signoff/autonul.toml | the comparator's INP and INM swapped in circuits/autonul.spice | offset_cal_tt |
 | mirror_output | signoff/compmirror.toml | one output unit of a compensation mirror drawn onto the other first-stage drain in layout/compmirror.tcl (copy built with `make layout`) | LVS |
 | keep_or_clear | signoff/autonul.toml | the two arms of the decision in rtl/sar_cal.sv exchanged, so that the trial bit is kept when CMP = 1 and cleared when CMP = 0 | logic_bench |
-| trimdrive_sense | signoff/autonul.toml | bit 8's GA and GB outputs exchanged at the ports of circuits/trimdrive.spice, so that the bit steers the wrong way | offset_cal_mismatch_short (samples 1 to 3 of offset_cal_mismatch), through the weights that the model takes from its block runs |
-| gain_tap | signoff/autonul.toml | the gain-32 tap switches of circuits/inswitch.spice wired to the gain-16 taps | gain32, the closed bench's gain at setting 32 |
+| trimdrive_sense | signoff/autonul.toml | bit 8's GA and GB outputs exchanged at the ports of circuits/trimdrive.spice and layout/trimdrive.tcl alike, so that the drawn block still matches and the bit steers the wrong way (copy built with `make layout`) | offset_cal_mismatch_short (samples 1 to 3 of offset_cal_mismatch), through the weights that the model takes from its block runs |
+| gain_tap | signoff/autonul.toml | the gain-32 tap switches wired to the gain-16 taps in circuits/inswitch.spice and layout/inswitch.tcl alike, so that the drawn block still matches (copy built with `make layout`) | gain32, the closed bench's gain at setting 32 |
 
 ## Calibration
 
