@@ -44,8 +44,9 @@ Block diagram
                                                LA     |      |    LB                 |
                  VBP -> gmref -> VBT (2.8 uA) -> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
 
-The op-amp, compensation mirrors, ladder and collectors are drawn in Magic.
-Every other block is a hand-written schematic, and sar_cal is SystemVerilog.
+Every analog block is a hand-written schematic drawn in Magic, and sar_cal
+is SystemVerilog. The top level is not drawn; its route capacitors come from
+a floorplan of the drawn blocks.
 
 Pins
 ----
@@ -312,15 +313,16 @@ fixed seeds. The other pairings that the ranges allow are recorded in
 Electrical characteristics
 --------------------------
 
-Every transistor bench simulates the opamp, compmirror, ladder and
-collectors as extracted from their layouts (capacitance only), and gmref,
-trimdrive, fbnet, inswitch, comparator and digbuf as schematics. The Status
-column calls this the extracted core. Rows from the real-number model, the
-logic bench and the OpenROAD flow name that source instead.
+Every transistor bench simulates all ten analog blocks as extracted from
+their layouts (capacitance only), with the top level's route capacitors from
+the floorplan. The Status column calls this every leaf extracted. Rows from
+the real-number model, the logic bench and the OpenROAD flow name that source
+instead.
 
 The wording and limits of the rows are those of the signoff configuration,
-which holds the specification's limits unchanged. The noise row keeps the
-specification's wording, although its bench runs on the extracted core too.
+which holds the specification's limits unchanged. Some rows keep the
+specification's wording ("extracted core", "on the schematic"), although
+their benches run with every leaf extracted.
 A row with no limit has no worst value, so its Least and Greatest columns
 apply.
 
@@ -930,8 +932,8 @@ Correction span and gmref
 -------------------------
 
 The correction in volts is the ladder's current difference divided by gm1.
-gmref biases the ladder from a replica of one pair unit of the op-amp, with
-its tail at the input pair's current density and its gates 1/34 of REF
+gmref biases the ladder from a replica of four pair units a side of the
+op-amp, with its tail at the input pair's current density and its gates 1/34 of REF
 apart, so the ladder current follows gm1 over process, supply and
 temperature and the half span stays near 16 mV. The replica's own offset
 scales the span of each mismatch sample, which the trim_cover row absorbs.
@@ -1519,6 +1521,44 @@ doc/layout_png.py:
    :width: 100%
 
    collectors: the 40/4 NMOS collector diodes and their outputs in one row.
+
+.. figure:: layout_gmref.png
+   :width: 100%
+
+   gmref: the replica pair drawn as the op-amp's array, the tail and the
+   ladder bias diode beside it, the divider bars between dummies and the
+   4/8 NMOS load units interdigitated in two rows.
+
+.. figure:: layout_fbnet.png
+   :width: 100%
+
+   fbnet: the two tapped res_high_po strings interdigitated segment by
+   segment, a dummy at each end.
+
+.. figure:: layout_inswitch.png
+   :width: 100%
+
+   inswitch: the P and N tap switches mirrored about one axis, the decode
+   gates in a row above.
+
+.. figure:: layout_comparator.png
+   :width: 100%
+
+   comparator: the lvt input pair in common centroid with dummies, the latch
+   and reset devices mirrored about the pair's axis, the clock inverter at
+   the left end and the SR latch at the right. Its routing leaves a
+   systematic offset of about 11 mV, which the op-amp's gain divides to a
+   few uV in detection.
+
+.. figure:: layout_trimdrive.png
+   :width: 100%
+
+   trimdrive: twelve columns of two inverters at the ladder's column pitch.
+
+.. figure:: layout_digbuf.png
+   :width: 100%
+
+   digbuf: the two inverters of the CLK and RST_N input buffer in one row.
 
 Regenerating
 ------------

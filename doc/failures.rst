@@ -337,9 +337,32 @@ Other ways to faster operating points
     operating point, because a full-swing step of a trim input does not
     converge from the previous solution either.
 
-  The default gmin stepping gives the same offsets to 0.01 uV at reltol
-  from 1e-3 to 1e-7, so the benches keep it, and the whole run stays over
-  its time budget (signoff/pending).
+  The default gmin stepping gave the same offsets to 0.01 uV at reltol
+  from 1e-3 to 1e-7 in those runs, so the benches kept it. With trimdrive
+  extracted it no longer did (see the two notes above on the dc sweep and
+  on reltol 1e-3).
+
+  Three more ways were tried on the swept trim deck at tt -40 C with every
+  leaf extracted (scratch copies, 2026-12-25), where one sweep of 18 points
+  takes about 28 500 Newton iterations, about 1600 a point:
+
+  - Continuation: each bit's level ramped from one code's value to the
+    next's over 4, 10 or 20 steps of the sweep, so that each step starts
+    close to the last. It took 100 000 to 122 000 iterations, because a
+    sweep point still fails to converge from the point before and falls
+    back to gmin stepping, now at more points.
+  - ``gminfactor`` of 30, 100 and 1000 in place of the default: 30 000 to
+    35 000 iterations and the same figures.
+  - Nodesets on every node of the op-amp and the trim path but the ladder
+    and the trim driver, taken from a solved point at code 2048: code 2047
+    then solved in 51 iterations against 1632, within 0.06 uV. KLU
+    refused the nodesets (the copy ran on Sparse), and the values would have
+    to come from a first solve of each corner and sample and be written into
+    the netlist that the run reads, which one ngspice run does not do. Not
+    built.
+
+  So the whole CI run stays over the 150 minutes of CPU time that it aims at
+  (signoff/pending).
 
 CPU time rounded to zero on a fast machine
   The CPU-time wrapper printed cpu_s to 0.1 s, and its test asserted a

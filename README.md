@@ -151,7 +151,11 @@ whole run of the same day, before the last six leaves were drawn, took 59 min
 18 s and 391 min of CPU time on another machine of 8 cores. CI also runs
 the configuration of each drawn leaf (signoff/opamp.toml, gmref, compmirror,
 ladder, collectors, trimdrive, fbnet, inswitch, comparator and digbuf), which
-checks DRC, LVS and one row on that leaf alone.
+checks DRC, LVS and one row on that leaf alone. CI as a whole (.ci/run on a
+clean clone, empty HOME, 2026-12-25, same machine) took 26 min 9 s of wall time
+and 173 min of CPU time (the shell's `times` for its children), under the 60
+minutes but over the 150 minutes of CPU that it aims at; the overrun and the
+ways tried to cut it are in signoff/pending and doc/failures.rst.
 
 Each bench prints its time. The decks print run_s, the elapsed time that
 ngspice reports at the end of the run, because this ngspice build gives no CPU
@@ -237,8 +241,9 @@ positive.
 
 model/autonul_model.sv is a real-number SystemVerilog model of the calibration
 loop around the same rtl/sar_cal.sv. Its parameters come from block runs of the
-extracted core at the corner or mismatch sample in question
-(benches/model_blocks.inc, run by autonul/model.py):
+extracted leaves at the corner or mismatch sample in question
+(benches/model_blocks.inc, run by autonul/model.py). The 29 follower points
+are solved in one dc sweep over a code node (doc/failures.rst):
 
 | Parameter | Block run |
 |---|---|
@@ -247,7 +252,7 @@ extracted core at the corner or mismatch sample in question
 | bow_a, bow_b | least-squares bow from codes 1023, 1536 and 2047 |
 | a0, p1 | open-loop gain and pole, AC with the loop broken at the inverting input |
 | swing_low, swing_high | OUT - REF at the rails in detection |
-| vc | comparator offset, a bisection of seven STROBE edges in one transient |
+| vc | comparator offset, a bisection of eight STROBE edges over +-48 mV in one transient; the model bench fails on an offset at the range's edge |
 | shift, shift_slope | gain-32 offset less follower offset at codes 2048 and 3072, as a line in the follower offset |
 
 A bit's step depends on what the collectors already carry. Once bit 11 loads
