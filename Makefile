@@ -24,7 +24,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic would load a cell left by an earlier run and draw over it, so the
 # block's own cells are removed first.
-build/layout/%.gds: layout/%.tcl layout/tap_rail.tcl
+build/layout/%.gds: layout/%.tcl layout/tap_rail.tcl layout/array_helpers.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 \
