@@ -1547,8 +1547,9 @@ doc/layout_png.py:
    comparator: the lvt input pair in common centroid with dummies, the latch
    and reset devices mirrored about the pair's axis, the clock inverter at
    the left end and the SR latch at the right. Its routing leaves a
-   systematic offset of about 11 mV, which the op-amp's gain divides to a
-   few uV in detection.
+   systematic offset of 11.3 mV (extracted comparator alone at tt, scratch
+   deck of 2026-12-24, doc/failures.rst), which the op-amp's gain divides to
+   about 6 uV in detection.
 
 .. figure:: layout_trimdrive.png
    :width: 100%

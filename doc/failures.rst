@@ -289,6 +289,12 @@ Source stepping with the extracted trim driver
   op had not fallen back the gap stayed within 0.01 uV of op's (31.430
   against 31.432 uV at ss_cold 27 C, 32.207 against 32.206 uV at tt -40 C).
 
+A vector that shadowed a node in the trim bench
+  The first swept trim bench named a vector ``vbt`` and then read
+  ``v(vbt)[k]``, and ngspice stopped with "indexing a scalar (vbt)" in all
+  three runs of the trim driver's configuration at tt. The level of VBT is
+  now read into ``vbt_level``.
+
 Operating points at reltol 1e-3 hold to about 0.2% of the offset
   The same copies showed that at reltol 1e-3 an offset depends on the path
   that reaches it. At code 0, tt -40 C, op read -16.4458 mV, and op at

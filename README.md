@@ -191,7 +191,7 @@ doc/layout_png.py (run with $PYTHON_EXE) draws the pictures from build/layout/.
 | gmref | 164.40 x 61.43 | 10099 | replica pair drawn as the op-amp's array (40/2 lvt units, A B B A over B A A B, a dummy at each end of both rows) in one n-well strapped to CS; tail and ladder bias diode in one VDD well beside it; divider of 34 horizontal 0.69 um bars between a dummy at top and bottom; two rows of eighteen 4/8 NMOS units, A B A B A B D O O D B A B A B A between end dummies, gates facing a shared NA and NB channel |
 | fbnet | 32.67 x 30.27 | 989 | one row of 24 vertical 0.69 um res_high_po bars, one a segment, in one orientation, the P and N twins side by side (P1 N1 N2 P2, P3 N3 N4 P4 and on), a dummy at each end with both heads on VSS, every port on the tap edge that faces inswitch, substrate guard ring |
 | inswitch | 25.42 x 17.69 | 450 | one row of fourteen identical lvt 4/0.15 switches, each P switch mirrored about the centre from its N switch of the same gain (4, 8, 16, 32 outward), XSAP opposite XSAR, XSAZ opposite a dummy, a dummy at each end; decode gates in a row of their own above, the gain NOR3 gates centred on the axis, each enable reaching both switches of its pair over equal lengths |
-| comparator | 31.60 x 20.08 | 634 | input pair in common centroid, dummy A B B A dummy (A is XM1, B is XM2) with the tail on the axis; cross-coupled PMOS, latch NMOS, reset switches and output inverters mirrored about the same axis; clock inverter at the left end and SR latch at the right, in one n-well; every net on metal1 tracks in two channels, which leaves the sides 0.1 to 0.3 fF apart and a systematic offset of 11.3 mV (doc/failures.rst) |
+| comparator | 31.60 x 20.08 | 634 | input pair in common centroid, dummy A B B A dummy (A is XM1, B is XM2) with the tail on the axis; cross-coupled PMOS, latch NMOS, reset switches and output inverters mirrored about the same axis; clock inverter at the left end and SR latch at the right, in one n-well; every net on metal1 tracks in two channels, which leaves the sides 0.1 to 0.3 fF apart and a systematic offset of 11.3 mV (extracted comparator alone at tt, scratch deck of 2026-12-24, doc/failures.rst) |
 | trimdrive | 43.44 x 5.65 | 251 | twelve columns at the ladder's 3.62 um pitch, bit 11 on the left, each with its GA and GB inverters side by side in one row between a p-tap VSS rail and an n-tap VDD rail in one n-well; TRIM pins on the bottom edge, GA and GB pins on the top edge 0.5 um either side of each column centre, where the ladder's steering gate pins sit |
 | digbuf | 3.00 x 5.46 | 16 | two inverters side by side in one row at a 1.4 um pitch, each PMOS over its NMOS on one gate, between a p-tap VSS rail and an n-tap VDD rail in one n-well |
 
