@@ -6,6 +6,7 @@ level after them with the project root in place of $ROOT, and no leaf includes, 
 that the leaves come from the run's netlist alone.
 """
 
+import argparse
 import re
 import subprocess
 import sys
@@ -33,16 +34,81 @@ echo "start_offset_uv = $&start_offset_uv"
 
 INCLUDE = re.compile(r"^\s*\.include\s", re.IGNORECASE)
 
+# THRESHOLD SHIFT
+# The shift is added to the delvto of every unit of the op-amp's input pair whose
+# gate is INM, in the whole circuit and in the block runs alike. A positive shift
+# lowers their threshold magnitude and raises the follower offset.
+OPAMP = "opamp"
+SHIFTED_GATE = "inm"
+INPUT_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
+WHOLE_OPAMP = "xdut.xamp"
+BLOCK_OPAMP = "xamp"
+
 
 class AgreeError(RuntimeError):
     """The whole-circuit run failed or its output could not be read."""
 
 
-def whole_deck(header, netlist):
+def joined_lines(text):
+    """The lines of SPICE text with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def netlist_lines(path):
+    """The lines of a netlist file with continuation lines joined."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise AgreeError(f"cannot read {path}: {error.strerror}") from None
+    return joined_lines(text)
+
+
+def input_devices(netlist):
+    """Instances of the op-amp's input pair that have INM as gate, in netlist order."""
+    devices = []
+    inside = found = False
+    for line in netlist_lines(netlist):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = fields[1] == OPAMP
+            found = found or inside
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5:
+            if fields[5] == INPUT_DEVICE and fields[2] == SHIFTED_GATE:
+                devices.append(fields[0])
+    if not found:
+        raise AgreeError(f"{netlist} has no {OPAMP} subcircuit")
+    if not devices:
+        raise AgreeError(f"{netlist}: no {INPUT_DEVICE} in {OPAMP} has its gate on {SHIFTED_GATE.upper()}")
+    return devices
+
+
+def shift_commands(devices, instance, shift):
+    """Control lines that add the shift, in volts, to the delvto of each device."""
+    commands = []
+    for device in devices:
+        path = f"m.{instance}.{device}.m{INPUT_DEVICE}"
+        commands += [f"let delvto_shifted = @{path}[delvto] + {shift:.9g}",
+                     f"alter {path} delvto = $&delvto_shifted"]
+    return commands
+
+
+def whole_deck(header, netlist, commands=()):
     """The calib deck with the run's cells first and the leaf includes left out."""
     calib = CALIB.read_text().splitlines()
     if not any(line.strip() == ".include whole.inc" for line in calib):
         raise AgreeError(f"{CALIB} no longer includes whole.inc")
+    if [line.strip() for line in calib].count(".control") != 1:
+        raise AgreeError(f"{CALIB} does not have exactly one .control")
     if ".endc" not in (line.strip() for line in calib):
         raise AgreeError(f"{CALIB} has no .endc")
     top = TOP.read_text().replace("$ROOT", str(ROOT))
@@ -55,6 +121,8 @@ def whole_deck(header, netlist):
     for line in calib[1:]:
         if line.strip() == ".include whole.inc":
             lines += whole
+        elif line.strip() == ".control":
+            lines += [line, *commands]
         elif line.strip() == ".endc":
             lines += [START_MEASURE, line]
         else:
@@ -62,11 +130,11 @@ def whole_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_whole(run_dir, header, netlist):
+def run_whole(run_dir, header, netlist, commands=()):
     if not COSIM.is_file():
         raise AgreeError(f"{COSIM} is missing; run make first")
     deck = run_dir / "whole.sp"
-    deck.write_text(whole_deck(header, netlist))
+    deck.write_text(whole_deck(header, netlist, commands))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -86,13 +154,22 @@ def run_whole(run_dir, header, netlist):
     return found
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--shift", type=float, default=0.0,
+                        help="threshold shift of the INM side of the input pair, in volts")
+    args = parser.parse_args(argv)
     try:
         run_dir, header, netlist = model.environment()
-        circuit = run_whole(run_dir, header, netlist)
+        whole_commands = block_commands = ()
+        if args.shift:
+            devices = input_devices(netlist)
+            whole_commands = shift_commands(devices, WHOLE_OPAMP, args.shift)
+            block_commands = shift_commands(devices, BLOCK_OPAMP, args.shift)
+        circuit = run_whole(run_dir, header, netlist, whole_commands)
         model_dir = run_dir / "model"
         model_dir.mkdir(exist_ok=True)
-        predicted, params = model.calibrate(model_dir, header, netlist)
+        predicted, params = model.calibrate(model_dir, header, netlist, block_commands)
         circuit_code = round(circuit["code"])
         _, same_code = model.at_code(model_dir, circuit_code)
     except (AgreeError, model.ModelError) as error:

@@ -22,17 +22,23 @@ SOURCES = (ROOT / "model/calibrate.sv", ROOT / "model/autonul_model.sv", ROOT / 
 
 TOP = BITS - 1
 TOP_CODE = 1 << TOP
+SECOND = TOP - 1
+SECOND_CODE = 1 << SECOND
 SINGLE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
 UPPER_CODES = tuple(TOP_CODE + (1 << bit) for bit in range(TOP))
-BOW_CODES = (1023, 1536, 2047)
-CHECK_CODES = (2211, 2688)
+LOWER_CODES = tuple(SECOND_CODE + (1 << bit) for bit in range(SECOND))
+
+# The check codes lie beside the calibrated codes in both halves. 708 is the
+# least code of the record's uniform draw, and 1640 lies near the highest code
+# at which a search can end below 2048.
+CHECK_CODES = (708, 1640, 2211, 2688)
 SHIFT_CODES = (2048, 3072)
-FOLLOWER_CODES = SINGLE_CODES + UPPER_CODES + BOW_CODES + CHECK_CODES
+FOLLOWER_CODES = SINGLE_CODES + UPPER_CODES + LOWER_CODES + CHECK_CODES
 OTHER_POINTS = ("a0", "p1", "rail_0", "rail_4095", "amplifier_2048", "gain_2048",
                 "amplifier_3072", "gain_3072", "comparator")
 PARAMETERS = (("v0",) + tuple(f"w{bit}" for bit in range(BITS)) + tuple(f"u{bit}" for bit in range(TOP))
-              + ("bow_a", "bow_b", "a0", "p1", "swing_low", "swing_high", "vc", "shift",
-                 "shift_slope"))
+              + tuple(f"t{bit}" for bit in range(SECOND))
+              + ("a0", "p1", "swing_low", "swing_high", "vc", "shift", "shift_slope"))
 
 POINT = re.compile(r"^(\w+) = (\S+)$")
 
@@ -49,15 +55,12 @@ class ModelError(RuntimeError):
 
 # BLOCK RUNS
 
-def block_deck(header, netlist):
-    return "\n".join([
-        "* Autonul model block runs",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {BLOCKS}",
-        ".end",
-        "",
-    ])
+def block_deck(header, netlist, commands=()):
+    """The block deck; commands run in a control section of their own before the block runs."""
+    lines = ["* Autonul model block runs", f".include {header}", f".include {netlist}"]
+    if commands:
+        lines += [".control", *commands, ".endc"]
+    return "\n".join(lines + [f".include {BLOCKS}", ".end", ""])
 
 
 def read_points(path):
@@ -91,9 +94,9 @@ def read_points(path):
     return points
 
 
-def run_blocks(run_dir, header, netlist):
+def run_blocks(run_dir, header, netlist, commands=()):
     deck = run_dir / "blocks.sp"
-    deck.write_text(block_deck(header, netlist))
+    deck.write_text(block_deck(header, netlist, commands))
     points = run_dir / "block_points.txt"
     points.unlink(missing_ok=True)
     with open(run_dir / "blocks.log", "w") as log:
@@ -110,58 +113,19 @@ def run_blocks(run_dir, header, netlist):
 
 # PARAMETERS
 
-def bend_terms(x):
-    """The two shapes of the bow, x |x|^0.5 and x |x|."""
-    return x * math.sqrt(abs(x)), x * abs(x)
-
-
-def bow_basis(weights, code):
-    """Bow shapes of a code: g(s) less the sum of g over its single bits."""
-    total = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-    first, second = bend_terms(total)
-    for bit, weight in enumerate(weights):
-        if code >> bit & 1:
-            one, two = bend_terms(weight)
-            first -= one
-            second -= two
-    return first, second, total
-
-
-def fit_bow(v0, weights, offsets):
-    """Least-squares bow from the multi-bit points, and its worst fit error in volts."""
-    rows = []
-    for code in BOW_CODES:
-        first, second, total = bow_basis(weights, code)
-        rows.append((first, second, offsets[code] - v0 - total))
-    s11 = sum(a * a for a, _, _ in rows)
-    s12 = sum(a * b for a, b, _ in rows)
-    s22 = sum(b * b for _, b, _ in rows)
-    t1 = sum(a * e for a, _, e in rows)
-    t2 = sum(b * e for _, b, e in rows)
-    determinant = s11 * s22 - s12 * s12
-    if abs(determinant) <= 1e-30 * max(s11 * s22, 1e-300):
-        raise ModelError("the bow points do not determine the bow")
-    bow_a = (t1 * s22 - t2 * s12) / determinant
-    bow_b = (s11 * t2 - s12 * t1) / determinant
-    worst = max(abs(e - bow_a * a - bow_b * b) for a, b, e in rows)
-    return bow_a, bow_b, worst
-
-
 def parameters(points):
-    """Model parameters of one corner or sample from its block runs, and the bow's fit error."""
+    """Model parameters of one corner or sample from its block runs."""
     offsets = {code: points[f"follower_{code}"] for code in FOLLOWER_CODES}
     v0 = offsets[0]
-    weights = [offsets[1 << bit] - v0 for bit in range(BITS)]
-    bow_a, bow_b, fit_error = fit_bow(v0, weights, offsets)
     if abs(points["comparator"]) > COMPARATOR_RANGE - COMPARATOR_STEP:
         raise ModelError(f"comparator offset {points['comparator'] * 1e3:.4f} mV is at the edge of "
                          f"the block deck's +-{COMPARATOR_RANGE * 1e3:.0f} mV bisection")
     params = {"v0": v0}
-    params.update({f"w{bit}": weight for bit, weight in enumerate(weights)})
+    params.update({f"w{bit}": offsets[1 << bit] - v0 for bit in range(BITS)})
     params.update({f"u{bit}": offsets[TOP_CODE + (1 << bit)] - offsets[TOP_CODE] for bit in range(TOP)})
+    params.update({f"t{bit}": offsets[SECOND_CODE + (1 << bit)] - offsets[SECOND_CODE]
+                   for bit in range(SECOND)})
     params.update({
-        "bow_a": bow_a,
-        "bow_b": bow_b,
         "a0": points["a0"],
         "p1": points["p1"],
         "swing_low": min(points["rail_0"], points["rail_4095"]),
@@ -169,7 +133,7 @@ def parameters(points):
         "vc": points["comparator"],
     })
     params["shift"], params["shift_slope"] = mode_shift(points, offsets)
-    return params, fit_error
+    return params
 
 
 def mode_shift(points, offsets):
@@ -270,17 +234,16 @@ def check_error(run_dir, points):
     return max(abs(at_code(run_dir, code)[0] - points[f"follower_{code}"]) for code in CHECK_CODES)
 
 
-def calibrate(run_dir, header, netlist):
+def calibrate(run_dir, header, netlist, commands=()):
     """Block runs, parameters and one model calibration; all figures of the model bench."""
-    points = run_blocks(run_dir, header, netlist)
-    params, fit_error = parameters(points)
+    points = run_blocks(run_dir, header, netlist, commands)
+    params = parameters(points)
     params_path = run_dir / "model_parameters.txt"
     write_parameters(params_path, params)
     figures = model_figures(run_model(compile_model(run_dir), params_path))
     check = check_error(run_dir, points)
     figures.update({
         "v0_mv": params["v0"] * 1e3,
-        "bow_fit_uv": fit_error * 1e6,
         "check_uv": check * 1e6,
         "check_ratio": check / abs(params["w0"]),
         "comparator_mv": params["vc"] * 1e3,
@@ -308,7 +271,7 @@ def main():
     except ModelError as error:
         sys.exit(f"model: {error}")
     for name in ("offset_uv", "offset_signed_uv", "code", "residual_uv", "gain_25us", "done_ms",
-                 "v0_mv", "check_uv", "check_ratio", "bow_fit_uv", "comparator_mv", "a0", "pole_hz", "shift_uv",
+                 "v0_mv", "check_uv", "check_ratio", "comparator_mv", "a0", "pole_hz", "shift_uv",
                  "shift_slope", "gain32"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"cpu_s = {cpu_seconds():.3f}")

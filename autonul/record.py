@@ -177,7 +177,7 @@ def write_doc(path, nominal, samples, normal_runs, uniform_runs, date):
         "==========================",
         "",
         f"The real-number model calibrated two draws of {COUNT} offsets at code 0 (v0). Every "
-        f"other parameter (the weights, the bow, the op-amp's gain and pole, the comparator "
+        f"other parameter (the weights and steps, the op-amp's gain and pole, the comparator "
         f"offset and the mode shift) is the nominal typical run's, from the agree bench. The "
         f"figures are from the model, fed by block runs with every leaf extracted.",
         "",

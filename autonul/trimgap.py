@@ -57,6 +57,11 @@ def superposition(offsets):
                for code in MULTI_CODES)
 
 
+def superposition_at(offsets, code):
+    """A multi-bit point less the sum of its bits' weights."""
+    return offsets[code] - code_sum(offsets[0], weights(offsets), code)
+
+
 def figures(offsets):
     """Trim figures in volts from the offsets of the trim points."""
     low, high = offsets[0], offsets[FULL]
@@ -66,6 +71,7 @@ def figures(offsets):
         "untrimmed": (low + high) / 2,
         "gap": largest_gap(low, weights(offsets), low, high),
         "superposition": superposition(offsets),
+        "superposition_2047": superposition_at(offsets, 2047),
     }
 
 

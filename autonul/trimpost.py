@@ -25,6 +25,7 @@ def main():
     print(f"untrimmed_mv = {result['untrimmed'] * 1e3:.4f}")
     print(f"gap_uv = {result['gap'] * 1e6:.3f}")
     print(f"superposition_uv = {result['superposition'] * 1e6:.2f}")
+    print(f"superposition_2047_uv = {result['superposition_2047'] * 1e6:.2f}")
     print(f"run_s = {seconds:.2f}")
 
 

@@ -52,8 +52,8 @@ xampz vdd 0 apz amz outz ibiasz vbpz d1z d2z opamp
 xgmz vdd 0 vbpz ref vbtz gmref
 xladz vdd 0 vbtz ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11
 + gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 laz lbz ladder
-xcolz 0 laz lbz maz mbz collectors
-xmirz vdd maz mbz d1z d2z compmirror
+xcolz 0 laz lbz maz mbz vcnz collectors
+xmirz vdd 0 vbpz maz mbz d1z d2z vcnz compmirror
 xswz vdd 0 g0z g1z calz azz pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 ref fbz apz amz inswitch
 xfbz 0 sensep sensen ref fbz pt4 pt8 pt16 pt32 nt4 nt8 nt16 nt32 fbnet
 vprobez fbz outz dc 0 ac 1

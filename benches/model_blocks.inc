@@ -52,12 +52,13 @@ btrim10 trim10 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 1024) - 2 * floor((v(t
 btrim11 trim11 0 v = {vdd} * (floor((v(trimcode) + 0.5) / 2048) - 2 * floor((v(trimcode) + 0.5) / 4096))
 
 * TRIM POINTS
-* Point k of vindex puts the k-th point of this table on TRIMCODE: the 29
+* Point k of vindex puts the k-th point of this table on TRIMCODE: the 38
 * follower points in the order of the control section, then 4095.
 vindex trimindex 0 0
 btrimcode trimcode 0 v = pwl(v(trimindex), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64, 8,128, 9,256,
 + 10,512, 11,1024, 12,2048, 13,2049, 14,2050, 15,2052, 16,2056, 17,2064, 18,2080, 19,2112,
-+ 20,2176, 21,2304, 22,2560, 23,3072, 24,1023, 25,1536, 26,2047, 27,2211, 28,2688, 29,4095)
++ 20,2176, 21,2304, 22,2560, 23,3072, 24,1025, 25,1026, 26,1028, 27,1032, 28,1040, 29,1056,
++ 30,1088, 31,1152, 32,1280, 33,1536, 34,708, 35,1640, 36,2211, 37,2688, 38,4095)
 
 * COMPARATOR STIMULUS
 * The comparator sees CIN in place of OUT, set from REF, and one STROBE edge.
@@ -92,16 +93,17 @@ echo "" > block_points.txt
 
 * FOLLOWER AT THE TRIM POINTS
 * Code 0 and each bit alone give v0 and the weights, 2048 with each lower bit the
-* weights on top of bit 11, and 1023, 1536 and 2047 the bow below 2048. The model
-* is not built from 2211 and 2688, which check it near the calibrated codes. The
-* points are solved in one dc sweep, not one op each: a sweep that stops early
-* leaves the later points out, and the model bench then fails.
+* steps on top of bit 11, and 1024 with each lower bit the steps on top of bit 10.
+* The model is not built from 708, 1640, 2211 and 2688, which check it near the
+* calibrated codes. The points are solved in one dc sweep, not one op each: a
+* sweep that stops early leaves the later points out, and the model bench then
+* fails.
 destroy all
-dc vindex 0 28 1
+dc vindex 0 37 1
 let follower = v(out) - v(ref)
 let points = length(follower)
 let k = 0
-foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 2049 2050 2052 2056 2064 2080 2112 2176 2304 2560 3072 1023 1536 2047 2211 2688
+foreach code 0 1 2 4 8 16 32 64 128 256 512 1024 2048 2049 2050 2052 2056 2064 2080 2112 2176 2304 2560 3072 1025 1026 1028 1032 1040 1056 1088 1152 1280 1536 708 1640 2211 2688
   if k < points
     let follower_$code = follower[k]
     print follower_$code >> block_points.txt
@@ -126,7 +128,7 @@ print p1 >> block_points.txt
 * The offset at code 0 is negative and drives OUT low, at 4095 high.
 alter vaz dc = 0
 foreach code 0 4095
-  let index = 29 * $code / 4095
+  let index = 38 * $code / 4095
   alter vindex dc = $&index
   destroy all
   op

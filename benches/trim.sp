@@ -4,7 +4,7 @@ Autonul trim DAC, op-amp offset at the trim points as a follower through the res
 
 * Currents at the leaves' pins, through the zero-volt sources that .probe adds,
 * so that they read the same from a schematic and from an extracted layout.
-.probe i(xgm,1) i(xgm,4) i(xlad,1)
+.probe i(xgm,1) i(xgm,4) i(xlad,1) i(xcol,2) i(xcol,3) i(xmir,6) i(xmir,7)
 
 * TRIM POINTS
 * Point k of the sweep of vindex puts the k-th trim point on TRIMCODE: code 0,
@@ -13,6 +13,9 @@ Autonul trim DAC, op-amp offset at the trim points as a follower through the res
 vindex trimindex 0 0
 btrimcode trimcode 0 v = pwl(v(trimindex), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64,
 + 8,128, 9,256, 10,512, 11,1024, 12,2048, 13,4095, 14,1023, 15,2047, 16,3071, 17,3072)
+
+* 1 in a mismatch sample, 0 on the nominal circuit
+vmismatch mismatch 0 {MC_MM_SWITCH}
 
 .control
 set num_threads=1
@@ -67,6 +70,43 @@ foreach code 0 4095
     echo "replica_vsd_b_code{$code}_v = $&replica_vsd_b"
     echo "vbt_code{$code}_v = $&vbt_level"
   end
+end
+
+* CHAIN GAIN OVER TEMPERATURE
+* The collectors and compensation mirrors pass the ladder's LA - LB current to D1 -
+* D2. Their gain is read at codes 0, 2048 and 4095 (points 0, 12 and 13) at 27,
+* -40 and 125 C, on the nominal circuit only, because nine more operating points in
+* each mismatch run would add about a third to the bench's run time. The
+* difference of the two currents cancels the junction leakage that reaches D1 and
+* D2 alike when hot.
+let mismatch_run = v(mismatch)[0]
+if mismatch_run = 0
+  set drift_max = 0
+  foreach point 0 12 13
+    alter vindex dc = $point
+    option temp=27
+    op
+    let gain = -(i(xmir:d1) - i(xmir:d2)) / (i(xcol:la) - i(xcol:lb))
+    set gain_room = "$&gain"
+    option temp=-40
+    op
+    let gain = -(i(xmir:d1) - i(xmir:d2)) / (i(xcol:la) - i(xcol:lb))
+    set gain_cold = "$&gain"
+    option temp=125
+    op
+    let gain = -(i(xmir:d1) - i(xmir:d2)) / (i(xcol:la) - i(xcol:lb))
+    set gain_hot = "$&gain"
+    let code = v(trimcode)
+    set code = "$&code"
+    let drift = 100 * max(abs($gain_cold / $gain_room - 1), abs($gain_hot / $gain_room - 1))
+    echo "chain_gain_code{$code}_27c = $gain_room"
+    echo "chain_gain_code{$code}_m40c = $gain_cold"
+    echo "chain_gain_code{$code}_125c = $gain_hot"
+    echo "chain_gain_drift_code{$code}_pct = $&drift"
+    let drift_max = max($drift_max, drift)
+    set drift_max = "$&drift_max"
+  end
+  echo "chain_gain_drift_pct = $drift_max"
 end
 
 * RUN TIME

@@ -17,8 +17,8 @@ xdrv VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 
 + GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 trimdrive
 xlad VDD VSS VBT GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GA9 GA10 GA11
 + GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 LA LB ladder
-xcol VSS LA LB MA MB collectors
-xmir VDD MA MB D1 D2 compmirror
+xcol VSS LA LB MA MB VCN collectors
+xmir VDD VSS VBP MA MB D1 D2 VCN compmirror
 
 * DETECTION
 xcmp VDD VSS OUT REF STROBE CMP comparator
@@ -47,8 +47,8 @@ CrAZ AZ VSS 15.98f
 CrCAL CAL VSS 16.22f
 CrCLKBUF CLKBUF VSS 4.65f
 CrCMP CMP VSS 2.27f
-CrD1 D1 VSS 7.40f
-CrD2 D2 VSS 14.39f
+CrD1 D1 VSS 4.61f
+CrD2 D2 VSS 10.52f
 CrGA0 GA0 VSS 0.25f
 CrGA1 GA1 VSS 0.25f
 CrGA2 GA2 VSS 0.25f
@@ -75,8 +75,8 @@ CrGB10 GB10 VSS 0.25f
 CrGB11 GB11 VSS 0.25f
 CrLA LA VSS 8.36f
 CrLB LB VSS 9.29f
-CrMA MA VSS 3.44f
-CrMB MB VSS 3.40f
+CrMA MA VSS 5.70f
+CrMB MB VSS 6.82f
 CrNT4 NT4 VSS 0.63f
 CrNT8 NT8 VSS 0.90f
 CrNT16 NT16 VSS 1.38f
@@ -101,8 +101,9 @@ CrTRIM8 TRIM8 VSS 31.89f
 CrTRIM9 TRIM9 VSS 32.22f
 CrTRIM10 TRIM10 VSS 32.55f
 CrTRIM11 TRIM11 VSS 32.87f
-CrVBP VBP VSS 18.53f
+CrVBP VBP VSS 24.41f
 CrVBT VBT VSS 6.00f
+CrVCN VCN VSS 3.77f
 * END OF ROUTE ESTIMATES
 
 .ends autonul

@@ -41,8 +41,8 @@ corners:
 The benches that sweep temperature (follower, closed, loop, trim) run -40, 27
 and 125 C at each of these corners; calib runs at the corner's own
 temperature. Every bench ran with all ten leaves extracted from their
-layouts, without mismatch. The command, run on 2026-12-24 (about 5 min 20 s
-wall on 8 cores, AMD EPYC, which two single-thread bench runs shared):
+layouts, with the cascoded trim chain and without mismatch. The command, run
+on 2026-12-25 (5 min 35 s wall and 29 min of CPU on 8 cores, AMD EPYC):
 
 ::
 
@@ -65,20 +65,21 @@ Each row line as signoff printed it:
 
 ::
 
-    row pm_follower, met: 61.2229 deg (at least 50) at slow_passive_low temp=125; 12 values from 61.223 to 81.756
-    row bw_gain32, met: 229.984 kHz (at least 200) at fast_passive_high temp=125; 12 values from 229.98 to 474.1
-    row gain4, met: 4.06667 (at least 3.4, at most 4.6) at fast_passive_high temp=125; 12 values from 3.9387 to 4.0667
-    row gain8, met: 7.78391 (at least 6.8, at most 9.2) at slow_passive_low temp=-40; 12 values from 7.7839 to 8.1774
-    row gain16, met: 15.2205 (at least 13.6, at most 18.4) at slow_passive_low temp=-40; 12 values from 15.22 to 16.484
-    row gain32, met: 29.2527 (at least 27.2, at most 36.8) at slow_passive_low temp=-40; 12 values from 29.253 to 33.361
-    row pm_loop, met: 70.8311 deg (at least 50) at slow_passive_low gain=4 temp=125; 48 values from 70.831 to 91.316
-    row trim_range, met: 14.8232 mV (at least 10) at slow_cold temp=-40; 12 values from 14.823 to 18.016
-    row trim_gap, met: 35.621 uV (at most 80) at fast_passive_high temp=27; 12 values from 27.909 to 35.621
-    row offset_cal_tt, met: 22.1821 uV (at most 200) at slow_cold; 4 values from 0.70711 to 22.182
-    row offset_cal, met: 22.1821 uV (at most 200) at slow_cold; 4 values from 0.70711 to 22.182
+    row pm_follower, met: 61.4393 deg (at least 50) at slow_passive_low temp=125; 12 values from 61.439 to 81.987
+    row bw_gain32, met: 230.989 kHz (at least 200) at fast_passive_high temp=125; 12 values from 230.99 to 474.15
+    row gain4, met: 4.06268 (at least 3.4, at most 4.6) at fast_passive_high temp=125; 12 values from 3.939 to 4.0627
+    row gain8, met: 7.785 (at least 6.8, at most 9.2) at slow_passive_low temp=-40; 12 values from 7.785 to 8.1701
+    row gain16, met: 15.2245 (at least 13.6, at most 18.4) at slow_passive_low temp=-40; 12 values from 15.225 to 16.472
+    row gain32, met: 29.2672 (at least 27.2, at most 36.8) at slow_passive_low temp=-40; 12 values from 29.267 to 33.35
+    row pm_loop, met: 70.8774 deg (at least 50) at slow_passive_low gain=4 temp=125; 48 values from 70.877 to 91.279
+    row trim_range, met: 14.3787 mV (at least 10) at slow_cold temp=-40; 12 values from 14.379 to 15.92
+    row trim_gap, met: 29.246 uV (at most 80) at fast_passive_high temp=27; 12 values from 27.142 to 29.246
+    row chain_gain_temperature, met: 0.0566688 % (at most 1) at fast_passive_high; 4 values from 0.0443 to 0.056669
+    row offset_cal_tt, met: 28.8876 uV (at most 200) at fast_passive_high; 4 values from 1.6119 to 28.888
+    row offset_cal, met: 28.8876 uV (at most 200) at fast_passive_high; 4 values from 1.6119 to 28.888
     row done_time, met: 1.315 ms (at most 1.5) at slow_cold; 4 values from 1.315 to 1.315
-    row calib_gain, met: 29.2433 (at least 27.2, at most 36.8) at slow_passive_low; 4 values from 29.243 to 33.076
-    row strobe_margin, met: 24.969 us (at least 20) at slow_cold; 4 values from 24.969 to 24.985
+    row calib_gain, met: 29.2581 (at least 27.2, at most 36.8) at slow_passive_low; 4 values from 29.258 to 33.097
+    row strobe_margin, met: 24.973 us (at least 20) at slow_cold; 4 values from 24.973 to 24.984
 
 Margins that the benches print beside the rows, least value over the
 crossing corners and temperatures:
@@ -96,11 +97,11 @@ crossing corners and temperatures:
      - slow_cold, -40 C
    * - follower
      - pm_az_deg, reset follower through the AZ switch
-     - 58.2 deg
+     - 58.4 deg
      - slow_passive_low, 125 C
    * - follower
      - dc_gain_db
-     - 60.4 dB
+     - 60.5 dB
      - fast_hot_low, 125 C
    * - trim
      - ladder_vsd_code0_v, ladder source at code 0
@@ -112,11 +113,11 @@ crossing corners and temperatures:
      - fast_passive_high, -40 C
    * - trim
      - collector_gate_max_code0_v, LA or LB (greatest)
-     - 0.569 V
-     - slow_passive_low, -40 C
+     - 0.571 V
+     - slow_cold, -40 C
    * - trim
-     - collector_vds_min_code0_v
-     - 0.801 V
+     - collector_vds_min_code0_v, the cascoded collector output MA or MB
+     - 0.389 V
      - slow_cold, -40 C
    * - trim
      - mirror_vsd_min_code0_v
@@ -136,8 +137,12 @@ crossing corners and temperatures:
      - slow_passive_low, -40 C
    * - trim
      - superposition_uv (printed, no limit)
-     - 571 uV worst
+     - 108 uV worst
      - fast_passive_high, -40 C
+   * - trim
+     - chain_gain_drift_pct, the trim chain's gain from -40 to 125 C (greatest change)
+     - 0.057%
+     - fast_passive_high
    * - calib
      - strobe_margin_us, STROBE to the sampling edge
      - 24.97 us
@@ -148,7 +153,7 @@ crossing corners and temperatures:
      - fast_passive_high
    * - calib
      - code (final)
-     - 2244 to 2401
+     - 2242 to 2402
      - fast_hot_low, fast_passive_high
 
 No block stopped working and no row was missed at a crossing corner, so no

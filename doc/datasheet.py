@@ -276,6 +276,31 @@ def span_table(trim, corners):
                        "gmref supply (uA)", "Divider from REF (uA)"], rows)
 
 
+CHAIN_CODES = (0, 2048, 4095)
+CHAIN_TEMPERATURES = ("m40c", "27c", "125c")
+
+
+def chain_table(spec, corners):
+    """Trim chain gain at codes 0, 2048 and 4095 and three temperatures, from the nominal trim runs."""
+    names = [f"chain_gain_code{code}_{temp}" for code in CHAIN_CODES for temp in CHAIN_TEMPERATURES]
+    names += [f"chain_gain_drift_code{code}_pct" for code in CHAIN_CODES]
+    runs = []
+    for run in sorted(path for path in (spec / "trim").iterdir() if path.is_dir()):
+        corner, settings = parse_run_name(run.name)
+        if "sample" not in settings:
+            runs.append((corner, settings.get("temp", ""), run_figures(run, names)))
+    rows = []
+    for corner in corners:
+        for _, temp, figures in sorted((run for run in runs if run[0] == corner), key=lambda run: str(run[1])):
+            rows += [[corner, str(temp), str(code)]
+                     + [figures[f"chain_gain_code{code}_{name}"] for name in CHAIN_TEMPERATURES]
+                     + [figures[f"chain_gain_drift_code{code}_pct"]] for code in CHAIN_CODES]
+    if not rows:
+        raise DatasheetError("no nominal trim run prints the chain gain")
+    return list_table(["Corner", "Run temperature (C)", "Code", "Gain at -40 C", "Gain at 27 C",
+                       "Gain at 125 C", "Largest change (%)"], rows)
+
+
 def startup_table(calib, supply, corners):
     """Time for VBT to settle within 5 mV after the supply ramp, in calib (10 us ramp) and supply (50 us)."""
     rows = []
@@ -373,6 +398,7 @@ def blocks(spec, config_path=results.CONFIG):
         "drift_summary": drift_summary(drift),
         "drift_samples": drift_samples(drift, trim),
         "span": span_table(trim, corners),
+        "chain": chain_table(spec, corners),
         "gmref_startup": startup_table(calib, supply, corners),
         "noise": noise_table(noise, corners),
     }

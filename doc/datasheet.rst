@@ -36,10 +36,10 @@ Block diagram
                                                    |  D1     D2  |                   |
                                                    +--+------+---+                   |
                                                IA     ^      ^    IB            comparator <-- REF
-                                              compmirror (lvt PMOS, 1:1)             | Q
+                                              compmirror (PMOS, cascoded 1:1)        | Q
                                                       ^      ^                       v
                                                MA     |      |    MB          sar_cal (d_cosim)
-                                              collectors (NMOS diodes LA, LB)   CLK, RST_N in
+                                              collectors (NMOS, cascoded 1:1)   CLK, RST_N in
                                                       ^      ^                 TRIM[11:0], DONE out
                                                LA     |      |    LB                 |
                  VBP -> gmref -> VBT (2.8 uA) -> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
@@ -143,58 +143,58 @@ factor of 2:
      - Setting 32
    * - tt
      - -40
-     - 3.98205
-     - 7.93689
-     - 15.767
-     - 31.1879
+     - 3.98233
+     - 7.93793
+     - 15.7709
+     - 31.2031
    * - tt
      - 27
-     - 3.99127
-     - 7.96816
-     - 15.8665
-     - 31.4772
+     - 3.99153
+     - 7.96919
+     - 15.8705
+     - 31.4931
    * - tt
      - 125
-     - 4.0103
-     - 8.02936
-     - 16.0533
-     - 31.9943
+     - 4.0102
+     - 8.02972
+     - 16.0562
+     - 32.009
    * - ss_cold
      - -40
-     - 4.0062
-     - 8.02217
-     - 16.0802
-     - 32.3653
+     - 4.00649
+     - 8.02327
+     - 16.0845
+     - 32.3823
    * - ss_cold
      - 27
-     - 4.01455
-     - 8.05162
-     - 16.1767
-     - 32.6551
+     - 4.01485
+     - 8.05276
+     - 16.1811
+     - 32.6729
    * - ss_cold
      - 125
-     - 4.03353
-     - 8.11484
-     - 16.3779
-     - 33.2504
+     - 4.03371
+     - 8.11577
+     - 16.3822
+     - 33.2688
    * - ff_hot
      - -40
-     - 3.94687
-     - 7.81297
-     - 15.3239
-     - 29.6119
+     - 3.94713
+     - 7.81394
+     - 15.3275
+     - 29.6254
    * - ff_hot
      - 27
-     - 3.95636
-     - 7.84474
-     - 15.4228
-     - 29.8884
+     - 3.95655
+     - 7.84561
+     - 15.4263
+     - 29.9022
    * - ff_hot
      - 125
-     - 3.97036
-     - 7.88895
-     - 15.5466
-     - 30.1651
+     - 3.96965
+     - 7.88809
+     - 15.5471
+     - 30.1742
 
 .. end gains
 
@@ -213,17 +213,17 @@ project row within 15% of 32:
      - Least of samples
      - Greatest of samples
    * - tt
-     - 31.4661
+     - 31.4825
      - 8
-     - 31.013
-     - 31.7943
+     - 31.0283
+     - 31.8119
    * - ss_cold
-     - 32.3517
+     - 32.3688
      - none
      -
      -
    * - ff_hot
-     - 30.1397
+     - 30.1564
      - none
      -
      -
@@ -349,19 +349,19 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - Status
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit)
      - at most 200
-     - 13.31
+     - 7.1246
      - uV
      - tt
-     - 13.31
-     - 13.31
+     - 7.1246
+     - 7.1246
      - met, every leaf extracted
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core)
      - at most 200
-     - 26.507
+     - 13.579
      - uV
      - ff_hot
-     - 0.76967
-     - 26.507
+     - 7.1246
+     - 13.579
      - met, every leaf extracted
    * - Done flag after reset release (whole circuit)
      - at most 1.5
@@ -373,91 +373,91 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, every leaf extracted
    * - Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset)
      - at most 200
-     - 20.875
+     - 26.531
      - uV
-     - tt sample 15
-     - 0.5949
-     - 20.875
+     - tt sample 17
+     - 0.0904
+     - 26.531
      - met, model
    * - Model offset after calibration against the whole circuit at the same corner
      - at most 60
-     - 1.7316
+     - 0.8624
      - uV
      - ff_hot
-     - 0.55867
-     - 1.7316
+     - 0.60439
+     - 0.8624
      - met, model against every leaf extracted
    * - Correction range, half span, input-referred
      - at least 10
-     - 14.813
+     - 14.375
      - mV
      - ss_cold temp=-40
-     - 14.813
-     - 17.78
+     - 14.375
+     - 15.719
      - met, every leaf extracted
    * - Distance from zero to the nearer end of the correction window, every sample
      - at least 0
-     - 12.011
+     - 11.058
      - mV
      - ss_cold sample 2
-     - 12.011
-     - 18.768
+     - 11.058
+     - 16.432
      - met, every leaf extracted
    * - Largest gap between sorted correction values, input-referred
      - at most 80
-     - 35.728
+     - 29.21
      - uV
      - ff_hot temp=27
-     - 29.631
-     - 35.728
+     - 27.139
+     - 29.21
      - met, every leaf extracted
    * - Largest gap between sorted correction values, every sample
      - at most 80
-     - 37.45
+     - 31.843
      - uV
      - tt sample 12
-     - 25.853
-     - 37.45
+     - 23.498
+     - 31.843
      - met, every leaf extracted
    * - Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core)
      - at least 200
-     - 246.53
+     - 246.59
      - kHz
      - ss_cold temp=125
-     - 246.53
-     - 464.14
+     - 246.59
+     - 464.23
      - met, every leaf extracted
    * - Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core)
      - at least 50
-     - 62.727
+     - 62.889
      - deg
      - ff_hot temp=125
-     - 62.727
-     - 80.986
+     - 62.889
+     - 81.246
      - met, every leaf extracted
    * - Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm
      - at least 50
-     - 71.486
+     - 71.523
      - deg
      - ff_hot gain=4 temp=-40
-     - 71.486
-     - 90.436
+     - 71.523
+     - 90.414
      - met, every leaf extracted
    * - Supply current with the clock stopped, after calibration
      - at most 0.3
-     - 0.21869
+     - 0.22069
      - mA
      - tt
-     - 0.21869
-     - 0.21869
+     - 0.22069
+     - 0.22069
      - met, every leaf extracted
    * - Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis)
      - at most 35
-     - 34.72
+     - 34.123
      - nV/rtHz
      - ff_hot
-     - 24.303
-     - 34.72
+     - 24.285
+     - 34.123
      - met, every leaf extracted (stretch)
    * - Failed checks of the self-checking Icarus bench of the calibration state machine against the model
      - at most 0
@@ -501,132 +501,164 @@ The tables come from the whole run ``signoff run signoff/autonul.toml`` of
      - met, flow
    * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches)
      - at most 100
-     - 122.65
+     - 130.01
      - uV
-     - tt sample 18
-     - 10.022
-     - 122.65
+     - tt sample 29
+     - 7.3019
+     - 130.01
      - missed, every leaf extracted (stretch)
    * - Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners
      - at most 100
-     - 58.849
+     - 91.033
      - uV
      - ff_hot
-     - 32.268
-     - 58.849
+     - 19.169
+     - 91.033
+     - met, every leaf extracted
+   * - Largest change of the trim chain's current gain (D1 - D2 over LA - LB) at codes 0, 2048 and 4095 from its 27 C value, at -40 and 125 C, nominal circuit
+     - at most 1
+     - 0.056669
+     - %
+     - ff_hot
+     - 0.033693
+     - 0.056669
      - met, every leaf extracted
    * - Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit)
      - at most 200
-     - 16.31
+     - 18.676
      - uV
-     - tt sample 6
-     - 1.1088
-     - 16.31
+     - tt sample 7
+     - 0.64441
+     - 18.676
      - met, every leaf extracted
    * - Model offset after calibration against the whole circuit, every mismatch sample at the typical corner
      - at most 60
-     - 7.2437
+     - 7.5409
      - uV
      - tt sample 2
-     - 0.2593
-     - 7.2437
+     - 0.371
+     - 7.5409
      - met, model against every leaf extracted
    * - Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 3.4, at most 4.6
-     - 3.9469
+     - 3.9471
      -
      - ff_hot temp=-40
-     - 3.9469
-     - 4.0335
+     - 3.9471
+     - 4.0337
      - met, every leaf extracted
    * - Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 6.8, at most 9.2
-     - 7.813
+     - 7.8139
      -
      - ff_hot temp=-40
-     - 7.813
-     - 8.1148
+     - 7.8139
+     - 8.1158
      - met, every leaf extracted
    * - Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 13.6, at most 18.4
-     - 15.324
+     - 15.328
      -
      - ff_hot temp=-40
-     - 15.324
-     - 16.378
+     - 15.328
+     - 16.382
      - met, every leaf extracted
    * - Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal
      - at least 27.2, at most 36.8
-     - 29.612
+     - 29.625
      -
      - ff_hot temp=-40
-     - 29.612
-     - 33.25
+     - 29.625
+     - 33.269
      - met, every leaf extracted
    * - Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it
      - at least 27.2, at most 36.8
-     - 30.14
+     - 30.156
      -
      - ff_hot
-     - 30.14
-     - 32.352
+     - 30.156
+     - 32.369
      - met, every leaf extracted
    * - Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions
      - at least 20
-     - 24.972
+     - 24.973
      - us
      - ss_cold
-     - 24.972
-     - 24.984
+     - 24.973
+     - 24.985
      - met, every leaf extracted
    * - Model offset at the whole circuit's final code less the whole circuit's offset
      - at least -60, at most 60
-     - -1.7316
+     - -0.8624
      - uV
      - ff_hot
-     - -1.7316
-     - 0.7793
+     - -0.8624
+     - 0.8612
      - met, model against every leaf extracted
    * - Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner
      - at least -60, at most 60
-     - 7.2437
+     - 7.5409
      - uV
      - tt sample 2
-     - 0.2593
-     - 7.2437
+     - 0.371
+     - 7.5409
      - met, model against every leaf extracted
    * - Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values
      - at least -20, at most 20
-     - 1.2108
+     - 2.2368
      - uV
      - ff_hot
-     - 0.34401
-     - 1.2108
+     - -0.19702
+     - 2.2368
      - met, model against every leaf extracted
    * - Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner
      - at least -20, at most 20
-     - 0.76373
+     - -0.17451
      - uV
-     - tt sample 3
-     - 0.65544
-     - 0.76373
+     - tt sample 2
+     - -0.17451
+     - -0.13629
      - met, model against every leaf extracted
-   * - Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0
+   * - Worst difference between the model and the block runs at check codes that no parameter is fitted from, two in each half of the code range (708, 1640, 2211, 2688), as a fraction of the LSB weight w0
      - at most 0.5
-     - 0.074685
+     - 0.11709
      -
      - ss_cold
-     - 0.0287
-     - 0.074685
+     - 0.086228
+     - 0.11709
      - met, model
    * - Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner
      - at most 200
-     - 14.199
+     - 11.925
      - uV
-     - tt sample 1
-     - 4.7428
-     - 14.199
+     - tt sample 3
+     - 1.2123
+     - 11.925
      - met, model
+   * - Model offset at the whole circuit's final code less the whole circuit's offset, with 4 mV added to the threshold of the op-amp's INM input units so that the code ends below 2048
+     - at least -60, at most 60
+     - 0.22077
+     - uV
+     - tt
+     - 0.22077
+     - 0.22077
+     - met, model against every leaf extracted
+   * - Whole circuit's follower offset at code 0 less the model's v0, with 4 mV added to the threshold of the op-amp's INM input units
+     - at least -20, at most 20
+     - -0.24766
+     - uV
+     - tt
+     - -0.24766
+     - -0.24766
+     - met, model against every leaf extracted
+   * - Whole circuit's final code with 4 mV added to the threshold of the op-amp's INM input units, evidence that agree_shift holds the model below 2048
+     - at most 2047
+     - 1568
+     -
+     - tt
+     - 1568
+     - 1568
+     - met, model against every leaf extracted
 
 .. end characteristics
 
@@ -712,26 +744,26 @@ samples:
      - Least of samples
      - Greatest of samples
    * - tt
-     - -0.6435
-     - -0.5606
-     - -0.5226
+     - -0.6074
+     - -0.5257
+     - -0.4763
      - 30
-     - -1.7794
-     - 0.4751
+     - -1.7080
+     - 0.6610
    * - ss_cold
-     - -0.7732
-     - -0.7232
-     - -0.6850
+     - -0.7428
+     - -0.6919
+     - -0.6486
      - 30
-     - -1.9819
-     - 0.2459
+     - -1.9153
+     - 0.4832
    * - ff_hot
-     - -0.4410
-     - -0.3415
-     - -0.2319
+     - -0.4029
+     - -0.3043
+     - -0.1655
      - 30
-     - -1.4558
-     - 0.8614
+     - -1.3623
+     - 0.9573
 
 .. end before_trim
 
@@ -752,42 +784,42 @@ Offset after trim in uV, signed:
    * - tt
      - calib
      - every leaf extracted
-     - -13.3096
+     - -7.12459
      - 8
-     - -16.3098
-     - 5.54621
+     - -4.54981
+     - 18.676
    * - tt
      - model
      - model
-     - -12.5303
+     - -6.5202
      - 30
-     - -19.8455
-     - 20.8752
+     - -26.531
+     - 17.736
    * - ss_cold
      - calib
      - every leaf extracted
-     - -0.769666
+     - -11.1404
      - none
      -
      -
    * - ss_cold
      - model
      - model
-     - -0.211
+     - -10.2792
      - none
      -
      -
    * - ff_hot
      - calib
      - every leaf extracted
-     - 26.5066
+     - 13.5792
      - none
      -
      -
    * - ff_hot
      - model
      - model
-     - 24.775
+     - 12.7168
      - none
      -
      -
@@ -806,125 +838,125 @@ Each mismatch sample at tt:
      - After trim (uV), calib
      - After trim (uV), model
    * - 1
-     - 0.1415
-     - -14.4586
-     - -14.1993
+     - -0.1175
+     - -0.644413
+     - 1.2123
    * - 2
-     - -1.4817
-     - -11.9865
-     - -4.7428
+     - -1.5775
+     - 1.34345
+     - 8.8844
    * - 3
-     - 0.4674
-     - -14.5799
-     - -13.8966
+     - 0.4778
+     - 11.5541
+     - 11.9251
    * - 4
-     - -1.0666
-     - -11.018
-     - -9.342
+     - -1.1537
+     - 8.63728
+     - 9.3515
    * - 5
-     - 0.0796
-     - -8.50186
-     - 1.4884
+     - 0.0840
+     - -3.58677
+     - -3.7506
    * - 6
-     - -1.0275
-     - -16.3098
-     - 5.8813
+     - -1.1536
+     - -4.54981
+     - -9.2248
    * - 7
-     - -0.2353
-     - 5.54621
-     - 7.7351
+     - 0.0070
+     - 18.676
+     - 13.1348
    * - 8
-     - -1.5319
-     - 1.1088
-     - 12.6521
+     - -1.4376
+     - -2.80706
+     - -4.3513
    * - 9
-     - -1.1151
+     - -0.6983
      - not run
-     - -3.4864
+     - -23.9511
    * - 10
-     - -1.1109
+     - -0.6699
      - not run
-     - -2.1658
+     - -17.3352
    * - 11
-     - 0.0219
+     - 0.1833
      - not run
-     - -12.3847
+     - -13.847
    * - 12
-     - 0.2816
+     - 0.3345
      - not run
-     - -5.9408
+     - 6.7726
    * - 13
-     - -0.4936
+     - -0.4612
      - not run
-     - 5.6256
+     - -4.3588
    * - 14
-     - -1.7794
+     - -1.7080
      - not run
-     - -9.122
+     - 0.1091
    * - 15
-     - -1.2737
+     - -0.8870
      - not run
-     - 20.8752
+     - -2.2028
    * - 16
-     - 0.4751
+     - 0.2579
      - not run
-     - -9.8481
+     - -11.9641
    * - 17
-     - -0.5688
+     - -0.2545
      - not run
-     - -7.3893
+     - -26.531
    * - 18
-     - -1.5098
+     - -1.3274
      - not run
-     - -11.0839
+     - -12.1452
    * - 19
-     - -0.2372
+     - -0.1393
      - not run
-     - -7.7562
+     - 11.7198
    * - 20
-     - -0.4757
+     - -0.6825
      - not run
-     - -9.8293
+     - -14.7271
    * - 21
-     - -0.7418
+     - -0.6529
      - not run
-     - 9.7839
+     - 16.4003
    * - 22
-     - -0.0837
+     - -0.1498
      - not run
-     - 6.9682
+     - -10.2175
    * - 23
-     - -0.9477
+     - -0.5191
      - not run
-     - 6.1982
+     - 3.0575
    * - 24
-     - -0.1858
+     - -0.0841
      - not run
-     - 14.5662
+     - 3.487
    * - 25
-     - -0.4390
+     - -0.2271
      - not run
-     - 9.1923
+     - 1.4145
    * - 26
-     - 0.2280
+     - -0.0021
      - not run
-     - 0.5949
+     - 17.736
    * - 27
-     - 0.3481
+     - 0.6610
      - not run
-     - -19.8455
+     - -15.1267
    * - 28
-     - 0.4277
+     - 0.4603
      - not run
-     - -1.7215
+     - -16.2326
    * - 29
-     - -0.8293
+     - -1.2728
      - not run
-     - -13.9844
+     - -0.0904
    * - 30
-     - -0.3736
+     - -0.3397
      - not run
-     - -10.2074
+     - 10.9108
 
 .. end typical_samples
 
@@ -954,60 +986,340 @@ current and the current that its divider draws from REF.
      - Divider from REF (uA)
    * - tt
      - -40
-     - 15.8094
+     - 14.7100
      - 3.10069
      - 26.5939
      - 0.801399
    * - tt
      - 27
-     - 16.3426
+     - 15.0372
      - 2.713
      - 26.3882
      - 0.778904
    * - tt
      - 125
-     - 17.0309
+     - 15.4698
      - 2.44976
      - 26.3404
      - 0.734464
    * - ss_cold
      - -40
-     - 14.8126
+     - 14.3752
      - 3.01901
      - 25.9926
      - 0.715281
    * - ss_cold
      - 27
-     - 15.4806
+     - 14.7533
      - 2.67348
      - 26.0158
      - 0.6952
    * - ss_cold
      - 125
-     - 16.2725
+     - 15.2164
      - 2.4288
      - 26.0738
      - 0.65553
    * - ff_hot
      - -40
-     - 16.7788
+     - 15.0037
      - 3.12238
      - 26.8648
      - 0.924895
    * - ff_hot
      - 27
-     - 17.1884
+     - 15.2930
      - 2.72526
      - 26.6129
      - 0.898943
    * - ff_hot
      - 125
-     - 17.7802
+     - 15.7190
      - 2.45586
      - 26.5279
      - 0.847673
 
 .. end span
+
+Trim chain gain
+---------------
+
+The collectors and the compensation mirrors carry the ladder's two currents to
+the first-stage drains. Each mirror is cascoded on its diode and its output at
+one gate bias (VCN for the NMOS collectors, VCP for the PMOS mirrors, both from
+a 1 uA self-cascode generator in compmirror), so every diode and its output run
+at the same drain voltage at every code and temperature. The trim bench reads
+the chain's gain, the current difference D1 - D2 over LA - LB, at codes 0, 2048
+and 4095 and at -40, 27 and 125 C on the nominal circuit. The difference
+cancels the junction leakage that reaches D1 and D2 alike when hot. The
+chain_gain_temperature row holds the largest change from the 27 C value to 1%.
+
+.. begin chain
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run temperature (C)
+     - Code
+     - Gain at -40 C
+     - Gain at 27 C
+     - Gain at 125 C
+     - Largest change (%)
+   * - tt
+     -
+     - 0
+     - 0.999908
+     - 1.00022
+     - 0.999888
+     - 0.0331927
+   * - tt
+     -
+     - 2048
+     - 0.999981
+     - 1.00024
+     - 1.00031
+     - 0.0258938
+   * - tt
+     -
+     - 4095
+     - 0.999863
+     - 1.0002
+     - 0.999879
+     - 0.0336933
+   * - tt
+     - -40
+     - 0
+     - 0.999908
+     - 1.00022
+     - 0.999888
+     - 0.0331927
+   * - tt
+     - -40
+     - 2048
+     - 0.999981
+     - 1.00024
+     - 1.00031
+     - 0.0258938
+   * - tt
+     - -40
+     - 4095
+     - 0.999863
+     - 1.0002
+     - 0.999879
+     - 0.0336933
+   * - tt
+     - 125
+     - 0
+     - 0.999908
+     - 1.00022
+     - 0.999888
+     - 0.0331927
+   * - tt
+     - 125
+     - 2048
+     - 0.999981
+     - 1.00024
+     - 1.00031
+     - 0.0258938
+   * - tt
+     - 125
+     - 4095
+     - 0.999863
+     - 1.0002
+     - 0.999879
+     - 0.0336933
+   * - tt
+     - 27
+     - 0
+     - 0.999908
+     - 1.00022
+     - 0.999888
+     - 0.0331927
+   * - tt
+     - 27
+     - 2048
+     - 0.999981
+     - 1.00024
+     - 1.00031
+     - 0.0258938
+   * - tt
+     - 27
+     - 4095
+     - 0.999863
+     - 1.0002
+     - 0.999879
+     - 0.0336933
+   * - ss_cold
+     -
+     - 0
+     - 0.999408
+     - 0.999882
+     - 0.999749
+     - 0.0474056
+   * - ss_cold
+     -
+     - 2048
+     - 0.999548
+     - 0.999929
+     - 1.00013
+     - 0.0381027
+   * - ss_cold
+     -
+     - 4095
+     - 0.99934
+     - 0.999848
+     - 0.999732
+     - 0.0508077
+   * - ss_cold
+     - -40
+     - 0
+     - 0.999408
+     - 0.999882
+     - 0.999749
+     - 0.0474056
+   * - ss_cold
+     - -40
+     - 2048
+     - 0.999548
+     - 0.999929
+     - 1.00013
+     - 0.0381027
+   * - ss_cold
+     - -40
+     - 4095
+     - 0.99934
+     - 0.999848
+     - 0.999732
+     - 0.0508077
+   * - ss_cold
+     - 125
+     - 0
+     - 0.999408
+     - 0.999882
+     - 0.999749
+     - 0.0474056
+   * - ss_cold
+     - 125
+     - 2048
+     - 0.999548
+     - 0.999929
+     - 1.00013
+     - 0.0381027
+   * - ss_cold
+     - 125
+     - 4095
+     - 0.99934
+     - 0.999848
+     - 0.999732
+     - 0.0508077
+   * - ss_cold
+     - 27
+     - 0
+     - 0.999408
+     - 0.999882
+     - 0.999749
+     - 0.0474056
+   * - ss_cold
+     - 27
+     - 2048
+     - 0.999548
+     - 0.999929
+     - 1.00013
+     - 0.0381027
+   * - ss_cold
+     - 27
+     - 4095
+     - 0.99934
+     - 0.999848
+     - 0.999732
+     - 0.0508077
+   * - ff_hot
+     -
+     - 0
+     - 1.00037
+     - 1.00055
+     - 0.999983
+     - 0.0566688
+   * - ff_hot
+     -
+     - 2048
+     - 1.00038
+     - 1.00053
+     - 1.00048
+     - 0.0149921
+   * - ff_hot
+     -
+     - 4095
+     - 1.00034
+     - 1.00054
+     - 0.999981
+     - 0.0558698
+   * - ff_hot
+     - -40
+     - 0
+     - 1.00037
+     - 1.00055
+     - 0.999983
+     - 0.0566688
+   * - ff_hot
+     - -40
+     - 2048
+     - 1.00038
+     - 1.00053
+     - 1.00048
+     - 0.0149921
+   * - ff_hot
+     - -40
+     - 4095
+     - 1.00034
+     - 1.00054
+     - 0.999981
+     - 0.0558698
+   * - ff_hot
+     - 125
+     - 0
+     - 1.00037
+     - 1.00055
+     - 0.999983
+     - 0.0566688
+   * - ff_hot
+     - 125
+     - 2048
+     - 1.00038
+     - 1.00053
+     - 1.00048
+     - 0.0149921
+   * - ff_hot
+     - 125
+     - 4095
+     - 1.00034
+     - 1.00054
+     - 0.999981
+     - 0.0558698
+   * - ff_hot
+     - 27
+     - 0
+     - 1.00037
+     - 1.00055
+     - 0.999983
+     - 0.0566688
+   * - ff_hot
+     - 27
+     - 2048
+     - 1.00038
+     - 1.00053
+     - 1.00048
+     - 0.0149921
+   * - ff_hot
+     - 27
+     - 4095
+     - 1.00034
+     - 1.00054
+     - 0.999981
+     - 0.0558698
+
+.. end chain
 
 gmref needs no start-up circuit, because its tail hangs from VBP like the
 op-amp's. The calib bench ramps the supply in 10 us and the supply bench in
@@ -1027,23 +1339,23 @@ DONE, measured up to the reset release at 60 us:
    * - tt
      - calib
      - 10
-     - 9.97596
-     - 9.97596
+     - 9.97608
+     - 9.97608
    * - tt
      - supply
      - 50
-     - 49.8643
-     - 49.8643
+     - 49.8644
+     - 49.8644
    * - ss_cold
      - calib
      - 10
-     - 9.97253
-     - 9.97253
+     - 9.97269
+     - 9.97269
    * - ff_hot
      - calib
      - 10
-     - 9.9791
-     - 9.9791
+     - 9.97922
+     - 9.97922
 
 .. end gmref_startup
 
@@ -1074,20 +1386,20 @@ is later work.
      - Greatest
      - Sample
    * - Change at -40 C
-     - -122.653
-     - 18
-     - 24.3993
-     - 26
+     - -130.011
+     - 29
+     - 42.4237
+     - 11
    * - Change at 125 C
-     - -60.3935
-     - 26
-     - 74.1005
-     - 18
+     - -90.215
+     - 27
+     - 104.73
+     - 29
    * - Worst change
-     - 10.0217
+     - 7.30186
      - 13
-     - 122.653
-     - 18
+     - 130.011
+     - 29
 
 .. end drift_summary
 
@@ -1106,260 +1418,260 @@ is later work.
      - Worst (uV)
    * - ff_hot
      - nominal
-     - -0.3415
+     - -0.3043
      - 2248
-     - 21.1225
-     - -54.2409
-     - 58.8493
-     - 58.8493
+     - 6.99317
+     - -55.0018
+     - 91.0326
+     - 91.0326
    * - ss_cold
      - nominal
-     - -0.7232
-     - 2325
-     - 3.94999
-     - -32.2684
-     - 13.9505
-     - 32.2684
+     - -0.6919
+     - 2324
+     - 18.479
+     - -19.1691
+     - 2.9561
+     - 19.1691
    * - tt
      - 1
-     - 0.1415
-     - 2212
-     - 14.0628
-     - 0.2345
-     - -37.1492
-     - 37.1492
+     - -0.1175
+     - 2242
+     - 0.666236
+     - -61.0353
+     - 33.9976
+     - 61.0353
    * - tt
      - 2
-     - -1.4817
-     - 2386
-     - 11.6496
-     - -74.9493
-     - 61.3818
-     - 74.9493
+     - -1.5775
+     - 2432
+     - 23.5438
+     - -76.2682
+     - 67.8626
+     - 76.2682
    * - tt
      - 3
-     - 0.4674
-     - 2193
-     - 14.199
-     - -33.6868
-     - -12.7158
-     - 33.6868
+     - 0.4778
+     - 2192
+     - 15.9738
+     - -32.9784
+     - -3.7606
+     - 32.9784
    * - tt
      - 4
-     - -1.0666
-     - 2345
-     - 10.7707
-     - -42.5005
-     - 17.4462
-     - 42.5005
+     - -1.1537
+     - 2369
+     - 16.9562
+     - -59.6613
+     - 43.3843
+     - 59.6613
    * - tt
      - 5
-     - 0.0796
-     - 2214
-     - 8.22309
-     - -13.7522
-     - -14.7688
-     - 14.7688
+     - 0.0840
+     - 2213
+     - 3.45571
+     - -27.3028
+     - 12.482
+     - 27.3028
    * - tt
      - 6
-     - -1.0275
-     - 2341
-     - 15.8337
-     - -61.8507
-     - 20.7848
-     - 61.8507
+     - -1.1536
+     - 2369
+     - 4.43699
+     - -83.5813
+     - 49.3297
+     - 83.5813
    * - tt
      - 7
-     - -0.2353
-     - 2244
-     - 27.545
-     - -62.7505
-     - -25.2577
-     - 62.7505
+     - 0.0070
+     - 2213
+     - 19.9256
+     - -20.7726
+     - -38.926
+     - 38.926
    * - tt
      - 8
-     - -1.5319
+     - -1.4376
      - 2378
-     - 31.2651
-     - -69.5759
-     - 21.7996
-     - 69.5759
+     - 2.77643
+     - -47.0289
+     - 12.351
+     - 47.0289
    * - tt
      - 9
-     - -1.1151
-     - 2369
-     - 5.03488
-     - -109.38
-     - 51.1044
-     - 109.38
+     - -0.6983
+     - 2324
+     - 24.4081
+     - -18.5356
+     - -24.4659
+     - 24.4659
    * - tt
      - 10
-     - -1.1109
-     - 2368
-     - 0.608882
-     - -95.7455
-     - 62.0938
-     - 95.7455
+     - -0.6699
+     - 2320
+     - 17.1196
+     - -8.0496
+     - -4.4615
+     - 8.0496
    * - tt
      - 11
-     - 0.0219
-     - 2216
-     - 14.376
-     - 12.8603
-     - -43.6304
-     - 43.6304
+     - 0.1833
+     - 2200
+     - 14.5836
+     - 42.4237
+     - -52.4595
+     - 52.4595
    * - tt
      - 12
-     - 0.2816
-     - 2196
-     - 7.76473
-     - -3.08087
-     - -37.2425
-     - 37.2425
+     - 0.3345
+     - 2192
+     - 25.8219
+     - 3.7149
+     - -28.1712
+     - 28.1712
    * - tt
      - 13
-     - -0.4936
-     - 2310
-     - 8.81137
-     - -10.0217
-     - -2.52693
-     - 10.0217
+     - -0.4612
+     - 2312
+     - 5.28534
+     - -7.30186
+     - 4.86695
+     - 7.30186
    * - tt
      - 14
-     - -1.7794
-     - 2401
-     - 13.1365
-     - -92.1275
-     - 63.9074
-     - 92.1275
+     - -1.7080
+     - 2402
+     - 4.39933
+     - -56.8001
+     - 33.8299
+     - 56.8001
    * - tt
      - 15
-     - -1.2737
-     - 2373
-     - 16.8305
-     - -110.135
-     - 62.324
-     - 110.135
+     - -0.8870
+     - 2338
+     - 27.9541
+     - -28.2793
+     - -4.7212
+     - 28.2793
    * - tt
      - 16
-     - 0.4751
-     - 2185
-     - 10.888
-     - -5.7801
-     - -26.4259
-     - 26.4259
+     - 0.2579
+     - 2196
+     - 12.732
+     - -76.341
+     - 53.67
+     - 76.341
    * - tt
      - 17
-     - -0.5688
-     - 2322
-     - 9.31962
-     - -69.919
-     - 42.1819
-     - 69.919
+     - -0.2545
+     - 2245
+     - 24.7841
+     - -20.5707
+     - 11.7708
+     - 20.5707
    * - tt
      - 18
-     - -1.5098
-     - 2385
-     - 11.9905
-     - -122.653
-     - 74.1005
-     - 122.653
+     - -1.3274
+     - 2376
+     - 13.5611
+     - -84.6052
+     - 50.0135
+     - 84.6052
    * - tt
      - 19
-     - -0.2372
-     - 2244
-     - 9.83968
-     - -29.0646
-     - -11.9751
-     - 29.0646
+     - -0.1393
+     - 2240
+     - 14.7743
+     - -1.5493
+     - -26.1667
+     - 26.1667
    * - tt
      - 20
-     - -0.4757
-     - 2305
-     - 10.2451
-     - -3.5711
-     - -32.0743
-     - 32.0743
+     - -0.6825
+     - 2322
+     - 14.0345
+     - -51.665
+     - 20.8445
+     - 51.665
    * - tt
      - 21
-     - -0.7418
-     - 2337
-     - 13.2577
-     - -72.0814
-     - 39.4758
-     - 72.0814
+     - -0.6529
+     - 2328
+     - 4.66554
+     - -56.0779
+     - 36.5404
+     - 56.0779
    * - tt
      - 22
-     - -0.0837
-     - 2224
-     - 25.6937
-     - -55.1676
-     - -13.8737
-     - 55.1676
+     - -0.1498
+     - 2242
+     - 7.83499
+     - -69.211
+     - 21.4792
+     - 69.211
    * - tt
      - 23
-     - -0.9477
-     - 2339
-     - 7.1473
-     - -66.8582
-     - -16.7992
-     - 66.8582
+     - -0.5191
+     - 2308
+     - 26.2685
+     - 27.3364
+     - -89.7845
+     - 89.7845
    * - tt
      - 24
-     - -0.1858
-     - 2248
-     - 31.7549
-     - -70.5671
-     - 14.5464
-     - 70.5671
+     - -0.0841
+     - 2243
+     - 5.97348
+     - -52.9307
+     - 19.8094
+     - 52.9307
    * - tt
      - 25
-     - -0.4390
-     - 2310
-     - 7.46544
-     - -49.9151
-     - -10.4828
-     - 49.9151
+     - -0.2271
+     - 2242
+     - 26.4775
+     - -35.7519
+     - -15.0143
+     - 35.7519
    * - tt
      - 26
-     - 0.2280
-     - 2196
-     - 28.6527
-     - 24.3993
-     - -60.3935
-     - 60.3935
+     - -0.0021
+     - 2216
+     - 9.47507
+     - -39.7808
+     - 7.08252
+     - 39.7808
    * - tt
      - 27
-     - 0.3481
-     - 2197
-     - 19.6663
-     - -27.3962
-     - -49.9495
-     - 49.9495
+     - 0.6610
+     - 2176
+     - 15.123
+     - 37.4109
+     - -90.215
+     - 90.215
    * - tt
      - 28
-     - 0.4277
-     - 2196
-     - 3.50072
-     - -13.2473
-     - -45.4017
-     - 45.4017
+     - 0.4603
+     - 2192
+     - 16.8198
+     - -13.8448
+     - -27.7066
+     - 27.7066
    * - tt
      - 29
-     - -0.8293
-     - 2338
-     - 17.076
-     - -28.5446
-     - 6.8629
-     - 28.5446
+     - -1.2728
+     - 2385
+     - 4.3869
+     - -130.011
+     - 104.73
+     - 130.011
    * - tt
      - 30
-     - -0.3736
-     - 2306
-     - 10.6118
-     - -40.4948
-     - -24.3197
-     - 40.4948
+     - -0.3397
+     - 2305
+     - 13.7286
+     - -34.0433
+     - -15.5647
+     - 34.0433
 
 .. end drift_samples
 
@@ -1390,45 +1702,45 @@ path's share falls only with the ladder current.
      - ss_cold
      - ff_hot
    * - Total, input-referred
-     - 28.6795
-     - 24.3026
-     - 34.7203
+     - 28.3634
+     - 24.2846
+     - 34.1233
    * - Input pair
-     - 15.582
+     - 15.584
      - 13.284
-     - 18.475
+     - 18.485
    * - NMOS load
-     - 14.373
-     - 10.946
-     - 19.112
+     - 14.356
+     - 10.941
+     - 19.077
    * - Load degeneration
-     - 7.676
-     - 5.777
-     - 10.012
+     - 7.661
+     - 5.773
+     - 9.978
    * - Second stage
-     - 0.886
-     - 0.803
-     - 1.665
+     - 0.859
+     - 0.772
+     - 1.639
    * - Bias mirror
-     - 0.906
-     - 0.854
-     - 1.606
+     - 0.876
+     - 0.822
+     - 1.531
    * - Tap and calibration switches
      - 3.407
      - 4.557
-     - 3.563
+     - 3.564
    * - Feedback network
      - 8.453
      - 7.779
-     - 9.308
+     - 9.311
    * - Hall plate, REF source and load
      - 5.756
      - 5.073
-     - 6.625
+     - 6.627
    * - Trim path (drivers, ladder, collectors, mirrors)
-     - 14.014
-     - 12.352
-     - 15.814
+     - 13.383
+     - 12.327
+     - 14.520
    * - Other devices
      - 0.000
      - 0.000
@@ -1449,7 +1761,7 @@ Plots
    logarithmic beyond, and the code is read from TRIM[11:0] at VDD/2. The 1
    mV input step at 1.5 ms measures the gain. Whole circuit with every leaf
    extracted, from the whole run ``signoff run signoff/autonul.toml`` of
-   2026-12-24.
+   2026-12-25.
 
 .. figure:: plot_correction.png
    :width: 100%
@@ -1457,7 +1769,7 @@ Plots
    Correction values near zero at tt, 27 C, as sums of the single-bit
    weights of the trim bench, sorted. The legend gives the largest gap
    inside the whole correction window. Every leaf extracted, from the whole
-   run ``signoff run signoff/autonul.toml`` of 2026-12-24.
+   run ``signoff run signoff/autonul.toml`` of 2026-12-25.
 
 .. figure:: plot_closed_loop.png
    :width: 100%
@@ -1465,7 +1777,7 @@ Plots
    Closed-loop response at each gain setting at tt, 27 C, into 10 pF
    parallel 20 kOhm, from a differential signal at the Hall plate's sense
    contacts. Every leaf extracted, from the whole run ``signoff run
-   signoff/autonul.toml`` of 2026-12-24.
+   signoff/autonul.toml`` of 2026-12-25.
 
 .. figure:: plot_startup.png
    :width: 100%
@@ -1473,7 +1785,7 @@ Plots
    Supply ramp and gmref's output VBT in the calibration transient at tt.
    VBT is up well before the reset release, and later trim edges kick it for
    a few microseconds. Whole circuit with every leaf extracted, from the
-   whole run ``signoff run signoff/autonul.toml`` of 2026-12-24.
+   whole run ``signoff run signoff/autonul.toml`` of 2026-12-25.
 
 .. figure:: plot_drift.png
    :width: 100%
@@ -1481,7 +1793,7 @@ Plots
    Offset change at -40 and 125 C with the code held from a 27 C
    calibration, against the untrimmed offset of the same mismatch sample at
    tt (30 samples). Every leaf extracted, from the whole run ``signoff run
-   signoff/autonul.toml`` of 2026-12-24.
+   signoff/autonul.toml`` of 2026-12-25.
 
 .. figure:: plot_record.png
    :width: 100%
@@ -1509,7 +1821,8 @@ doc/layout_png.py:
 .. figure:: layout_compmirror.png
    :width: 100%
 
-   compmirror: the two lvt PMOS mirrors interdigitated in one row.
+   compmirror: the cascode bias at the left, then the lvt cascodes and the
+   two 8/4 PMOS mirrors interdigitated in one n-well.
 
 .. figure:: layout_ladder.png
    :width: 100%
@@ -1520,7 +1833,8 @@ doc/layout_png.py:
 .. figure:: layout_collectors.png
    :width: 100%
 
-   collectors: the 40/4 NMOS collector diodes and their outputs in one row.
+   collectors: the 40/4 NMOS collector diodes and their outputs in one row,
+   continued by their 40/2 cascodes.
 
 .. figure:: layout_gmref.png
    :width: 100%

@@ -6,7 +6,9 @@ of the plan added one case (R1 below). A later review of the layout, model,
 logic and fault plan added DR9 to DR12, a review of the built IP added
 DR13 to DR17, DR21, DR22 and DR25 to DR27, and a review of the drift, noise
 and repair plan added DR18 to DR20, DR23 and DR24, and a review of CI on a
-second machine and of the leaves still to be drawn added DR28, DR30 and DR32.
+second machine and of the leaves still to be drawn added DR28, DR30 and DR32,
+and a review of the trim chain and of the model below code 2048 added DR29 and
+DR31.
 Each line gives the failing case, its
 severity, the fix and the bench or run that covers it now. Figures come from
 the benches named in the last column, run with the opamp, compmirror, ladder
@@ -19,8 +21,9 @@ figures of the earlier runs of the same day that closed them, before those
 changes, and were not rerun one by one. Every row that covers them holds in
 the later whole run. DR28, DR30 and DR32 cite the last whole run of
 2026-12-24, made with all ten leaves extracted from their layouts, in which
-every row that covers the other cases holds as well, and signoff/pending
-lists the one stretch row that it misses (drift_after_27c).
+every row that covers the other cases holds as well. DR29 and DR31 cite the
+whole run of 2026-12-25 with the cascoded chain and every leaf extracted,
+which holds every row and misses only the stretch row drift_after_27c.
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +216,12 @@ lists the one stretch row that it misses (drift_after_27c).
      - The bow fitted from points that bracket the calibrated codes still
        missed at ff_hot (1.06 of w0, doc/failures.rst), because a bit's step
        depends on what the collectors already carry. The model now takes the
-       steps u_0 to u_10 on top of bit 11 from the block runs, keeps the bow
-       below 2048, and prints check_uv, its worst difference from the block
-       runs at codes 2211 and 2688, which it is not built from. The project
-       row model_check holds check_uv to half of w0.
-     - model_check at every corner (0.066 to 0.099 of w0). A scratch copy
+       steps u_0 to u_10 on top of bit 11 from the block runs, and prints
+       check_uv, its worst difference from the block runs at codes it is not
+       built from (DR29 gives the half below 2048). The project row
+       model_check holds check_uv to half of w0.
+     - model_check at every corner (0.086 to 0.117 of w0 in the whole run of
+       2026-12-25). A scratch copy
        whose model took the single-bit weights above 2048 gave check_uv of 573 uV (11.7 of w0, model_check missed) at
        ff_hot.
    * - DR17
@@ -228,7 +232,7 @@ lists the one stretch row that it misses (drift_after_27c).
      - A second seeded draw of 1000 offsets spreads v0 evenly over 10 mV
        either side of the nominal v0. Both draws print the fraction within
        200 uV, each miss and the range of codes reached.
-     - ``make record`` (doc/record.rst): the normal draw reaches codes 1098 to 3204 and the uniform draw codes 708 to 3606, and both keep 1000 of 1000 offsets within 200 uV (worst -31.4 and -31.3 uV). The normal draw reaches more codes than before because the span is smaller against the same spread of v0.
+     - ``make record`` of 2026-12-25 (doc/record.rst): the normal draw reaches codes 1572 to 2693 and the uniform draw codes 649 to 3666, and both keep 1000 of 1000 offsets within 200 uV (worst -18.4 and -18.5 uV).
    * - DR18
      - The offset drifted with the correction after a 27 C calibration:
        with a ladder current fixed by the bench reference while gm1 falls
@@ -355,6 +359,27 @@ lists the one stretch row that it misses (drift_after_27c).
        cpu_s, the run-time tests read fixed logs, and the record's test
        checks the date only.
      - tests/test_cputime.py and tests/test_logic.py, and CI on a clean clone.
+   * - DR29
+     - Below 2048 the model was a bow fitted from codes 1023, 1536 and 2047,
+       never held against transistors, although about one part in seven
+       calibrates there and the record's normal draw reached code 1098.
+       model_check looked only at 2211 and 2688, and no calib or agree run
+       ended below 2048.
+     - high
+     - Below 2048 the model takes the lower bits' steps on top of bit 10, as
+       on top of bit 11 above it, and below 1024 each step moves from its
+       single-bit weight toward that step in proportion to the weight set
+       above it. The bow is gone. model_check holds four check codes that no
+       parameter is fitted from, 708 and 1640 below 2048 and 2211 and 2688
+       above. The agree_shift bench adds 4 mV to the threshold of the
+       op-amp's INM units by alter, in the whole circuit and the block runs
+       alike, so that a nominal part calibrates below 2048.
+     - model_check at every corner (0.086 to 0.117 of w0), and agree_shift at
+       tt: the whole circuit and the model both end at code 1568, same_code_uv
+       0.22 uV and v0_difference_uv -0.25 uV, held by agree_shift_same_code,
+       agree_shift_v0 and agree_shift_code (at most 2047). The record's normal
+       draw reaches codes 1572 to 2693 and the uniform draw 649 to 3666
+       (``make record`` of 2026-12-25).
    * - DR30
      - ngspice falls back from gmin stepping to source stepping without
        stopping, and those follower points lay up to 67 uV off
@@ -379,6 +404,28 @@ lists the one stretch row that it misses (drift_after_27c).
        all 6 runs (2026-12-25). No run of the last whole run fell back: its
        trim, drift, follower and model logs show no source stepping and no
        transient operating point.
+   * - DR31
+     - The collector outputs sat near 1.1 V while their diodes sat at 0.4 to
+       0.58 V, and the compensation mirrors' outputs sat at D1 and D2 while
+       their diodes sat at MA and MB. The chain's gain was 1.07 to 1.12, rose
+       2.7% from -40 to 125 C and moved with the code.
+     - medium
+     - Every diode and its output in the chain have a cascode at one gate
+       bias, VCN for the collectors (40/2) and VCP for the mirrors (lvt 8/2),
+       with the diode's gate on the input node, so LA and MA keep their
+       voltages. A 1 uA self-cascode generator in compmirror, in weak
+       inversion like the cascodes, sets both biases. The mirrors became four
+       standard-threshold 8/4 units a side, whose matching constant is half
+       that of lvt. The trim bench prints the chain's gain at codes 0, 2048
+       and 4095 at -40, 27 and 125 C on the nominal circuit, and
+       superposition_2047_uv.
+     - chain_gain_temperature at every corner (largest change 0.034%, 0.051%
+       and 0.057% at tt, ss_cold and ff_hot, gains 0.9993 to 1.0006), and
+       superposition_2047_uv of -86.6, -92.7 and -41.7 uV there (0.96 mV at
+       tt before). drift_after_27c is still missed at one sample (130.0 uV at
+       tt sample 29, the next 90.2 uV), from the ladder's current division,
+       which changes with temperature (doc/failures.rst), and stays in
+       signoff/pending.
    * - DR32
      - One 40/2 replica unit a side spreads the half span by about 10% (one
        sigma), and ss_cold sample 28 reached 10.96 mV, 1 mV above the

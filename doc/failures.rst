@@ -126,6 +126,57 @@ Drift over the mismatch samples
   its unit gm. The remaining tilt is in those mirrors and in the op-amp,
   not in gmref.
 
+Trim chain gain off 1 and moving with temperature
+  The collector outputs sat at MA, 1.1 to 1.4 V, while their diodes sat at
+  LA, 0.4 to 0.58 V, and the compensation mirrors' outputs sat at D1 and D2,
+  0.5 V below their diodes at MA. The collectors gained 1.06 to 1.10 and the
+  mirrors 1.01 to 1.03, so the chain's gain was 1.07 to 1.12 and rose 2.7%
+  from -40 to 125 C at tt (scratch deck of the follower with the trim path,
+  every leaf extracted). Every diode and its output now have a cascode at one
+  gate bias, with the diode's gate on the input node, so LA and MA keep the
+  voltages they had. The first bias, a 2/1 diode over a 1/8 device, ran in
+  strong inversion and held VCN near 0.88 V at every temperature while the
+  cascodes' Vgs fell, so the diode-side cascodes reached triode at 125 C and
+  the gain rose by 0.9 to 1.5% there (scratch deck of the two leaves with
+  ideal ladder currents, tt, ss and ff). A 10/1 diode over a 1/3 device in
+  weak inversion tracks the cascodes, and the gain moves by 0.03% at tt from
+  -40 to 125 C (trim bench, every leaf extracted).
+
+Drift after the cascoded chain
+  With the chain's gain flat the drift row is still missed on the samples.
+  Three more attempts, each with the drift bench at tt over 30 samples:
+
+  - Cascoded chain with the lvt mirrors of two 8/4 units, the two chain
+    leaves from their schematics and the others extracted: 110.7 uV at
+    sample 6, one sample above 100 uV.
+  - Standard-threshold mirrors of four 8/4 units a side, whose matching
+    constant is 5.9 against 10.9 mV um for lvt: 122.2 uV at sample 29 in the
+    same configuration, and 130.0 uV at sample 29 with every leaf extracted,
+    the next sample at 90.2 uV. One sample is above 100 uV in both. The
+    mirrors are kept, because they halve the mirrors' share of the spread
+    below and lower the trim path's noise at ff_hot from 15.8 to 14.4 nV/rtHz.
+  - The ladder source and gmref's PMOS diode at 32/4 instead of 8/1, which
+    takes the diode's 0.5 V of extra VSD out of the ladder bias (trim path
+    from schematics): 99.3 uV against 110.3 uV with the same draws, but one
+    trim point at tt, 27 C fell to source stepping. It was not kept, because
+    the ladder's source would need several slots of the drawn array.
+
+  The rest is in the ladder. Its current division changes with temperature:
+  the share of bit 0 in the ladder current is 35% lower at -40 C than at
+  125 C, bit 4's 10%, bit 8's 2.8%, while bit 11's is 1.7% higher (scratch
+  deck at tt, every leaf from its schematic). A lower bit's step on top of bit 11
+  therefore moves by about -5% at -40 C and +5% at 125 C against the code-0
+  offset, and the nominal circuit's drift at a fixed code follows the bit
+  pattern: -174 to +4 uV at -40 C and -41 to +159 uV at 125 C over codes 2150
+  to 2600, with 27 uV rms about a line of -0.25 and +0.32 uV a code (same
+  scratch setup). The
+  samples end at codes 2186 to 2560. Alters of each device group's delvto by
+  one sigma gave, after a 27 C search, -33/+30 uV for the A side of the input
+  pair (through its code), 15 to 20 uV for each mirror group, 5 to 10 uV for
+  each collector group and under 10 uV for the load and gmref (nominal
+  circuit at tt, schematics). A ladder whose division holds over temperature
+  was not tried.
+
 Span of the mismatch samples below 12.5 mV
   The replica's own offset scales each sample's half span by
   (Vx + Vos)/Vx. The plan took three sigma of a pair unit's offset near
@@ -480,6 +531,18 @@ Port stubs of the switch block in the gain fault
 
 Model
 -----
+
+Model below code 2048
+  The bow fitted from codes 1023, 1536 and 2047 was never held against
+  transistors below 2048. The model now takes the lower bits' steps on top
+  of bit 10 there, as on top of bit 11 above it. Below 1024 the plain sum of
+  the single-bit weights missed code 708 by 0.50 w0 at tt and 0.58 w0 at
+  ss_cold, and code 1023 by 1.5 w0, so each step moves from w_i toward its
+  step on top of bit 10 in proportion to the weight already set above it.
+  Moving the steps between 1024 and 2047 toward those on top of bit 11 helped
+  the nominal runs but doubled the error on one mismatch sample, and was
+  dropped (model bench at tt, ss_cold and ff_hot and 3 samples at tt, chain
+  leaves from their schematics).
 
 Block runs read again at every reset
   The first model deck set the trim code with alterparam and reset, and

@@ -54,12 +54,12 @@ Leaves
      - as drawn
    * - xcol
      - collectors
-     - 169.6 x 25.2
+     - 200.8 x 25.2
      - 0.0, 100.0
      - as drawn
    * - xmir
      - compmirror
-     - 57.7 x 14.1
+     - 141.4 x 13.0
      - 0.0, 131.0
      - as drawn
    * - xcmp
@@ -114,12 +114,12 @@ Routes
      - 2.27
    * - D1
      - xamp, xmir
-     - 82.2
-     - 7.40
+     - 51.3
+     - 4.61
    * - D2
      - xamp, xmir
-     - 159.8
-     - 14.39
+     - 116.9
+     - 10.52
    * - GA0
      - xdrv, xlad
      - 2.8
@@ -226,12 +226,12 @@ Routes
      - 9.29
    * - MA
      - xcol, xmir
-     - 38.2
-     - 3.44
+     - 63.4
+     - 5.70
    * - MB
      - xcol, xmir
-     - 37.8
-     - 3.40
+     - 75.8
+     - 6.82
    * - NT4
      - xfb, xsw
      - 7.0
@@ -329,10 +329,14 @@ Routes
      - 365.2
      - 32.87
    * - VBP
-     - xamp, xgm
-     - 205.9
-     - 18.53
+     - xamp, xgm, xmir
+     - 271.2
+     - 24.41
    * - VBT
      - xgm, xlad
      - 66.6
      - 6.00
+   * - VCN
+     - xcol, xmir
+     - 41.9
+     - 3.77

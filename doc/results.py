@@ -24,6 +24,7 @@ END = "<!-- end of results -->"
 SOURCE = {
     "model": "model",
     "agree": "model against every leaf extracted",
+    "agree_shift": "model against every leaf extracted",
     "logic": "logic bench",
     "flow": "flow",
 }

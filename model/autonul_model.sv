@@ -17,8 +17,7 @@ module autonul_model (
   real v0;              // follower offset at code 0
   real w [0:11];        // follower offset at code 2^i less v0
   real u [0:10];        // follower offset at code 2048 + 2^i less that at 2048
-  real bow_a;           // bow of the correction, V^-0.5
-  real bow_b;           // bow of the correction, V^-1
+  real t [0:9];         // follower offset at code 1024 + 2^i less that at 1024
   real a0;              // open-loop DC gain
   real p1;              // open-loop pole, rad/s
   real swing_low;       // OUT - REF at the lower rail
@@ -28,34 +27,32 @@ module autonul_model (
   real shift_slope;     // its change with the follower offset
 
   // RESIDUAL OFFSET
-  // A bit's step depends on what the collectors already carry. From code 0 each
-  // bit alone moves the offset by w_i, but once bit 11 loads LA a lower bit moves
-  // it by u_i, which differs by up to 20% at the small bits and adds up within a
-  // few uV. Codes with bit 11 therefore sum u_i on top of code 2048. Below 2048
-  // v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
-  // weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|, which keeps
-  // the single-bit weights exact and bends the sum of several bits.
-  function automatic real bend(input real x);
-    real size;
-    size = x < 0.0 ? -x : x;
-    bend = bow_a * x * $sqrt(size) + bow_b * x * size;
-  endfunction
-
+  // A bit's step depends on what the collectors already carry. From code 0 a bit
+  // alone moves the offset by w_i, on top of bit 11 by u_i and on top of bit 10 by
+  // t_i, and near the calibrated codes the steps on top of one upper bit add up.
+  // Codes with bit 11 therefore sum u_i on top of code 2048, and codes with bit 10
+  // alone sum t_i on top of code 1024. Below 1024 the bits are added from the top
+  // down, each step moved from w_i toward t_i in proportion to the weight already
+  // set above it, so that w10 above a bit would give t_i.
   function automatic real residual(input logic [11:0] code);
-    real sum, single;
+    real sum, above;
     sum = 0.0;
-    single = 0.0;
+    above = 0.0;
     if (code[11]) begin
       for (int bit_index = 0; bit_index < 11; bit_index++)
         if (code[bit_index]) sum += u[bit_index];
       residual = v0 + w[11] + sum;
+    end else if (code[10]) begin
+      for (int bit_index = 0; bit_index < 10; bit_index++)
+        if (code[bit_index]) sum += t[bit_index];
+      residual = v0 + w[10] + sum;
     end else begin
-      for (int bit_index = 0; bit_index < 11; bit_index++)
+      for (int bit_index = 9; bit_index >= 0; bit_index--)
         if (code[bit_index]) begin
-          sum += w[bit_index];
-          single += bend(w[bit_index]);
+          sum += w[bit_index] + (t[bit_index] - w[bit_index]) * above / w[10];
+          above += w[bit_index];
         end
-      residual = v0 + sum + bend(sum) - single;
+      residual = v0 + sum;
     end
   endfunction
 
@@ -118,7 +115,7 @@ module autonul_model (
   );
 
   // PARAMETER FILE
-  // One "name value" pair a line, the names as above, with w0 to w11 and u0 to u10 for the weights.
+  // One "name value" pair a line, the names as above, with w0 to w11, u0 to u10 and t0 to t9 for the weights.
   task automatic load(input string path);
     int file, count, bit_index;
     string name;
@@ -128,8 +125,6 @@ module autonul_model (
     count = 0;
     while ($fscanf(file, "%s %f", name, value) == 2) begin
       if      (name == "v0")         v0 = value;
-      else if (name == "bow_a")      bow_a = value;
-      else if (name == "bow_b")      bow_b = value;
       else if (name == "a0")         a0 = value;
       else if (name == "p1")         p1 = value;
       else if (name == "swing_low")  swing_low = value;
@@ -141,12 +136,14 @@ module autonul_model (
         w[bit_index] = value;
       else if ($sscanf(name, "u%d", bit_index) == 1 && bit_index >= 0 && bit_index < 11)
         u[bit_index] = value;
+      else if ($sscanf(name, "t%d", bit_index) == 1 && bit_index >= 0 && bit_index < 10)
+        t[bit_index] = value;
       else $fatal(1, "autonul_model: unknown parameter %s in %s", name, path);
       count++;
     end
     if (!$feof(file)) $fatal(1, "autonul_model: unreadable line after %0d parameters in %s", count, path);
     $fclose(file);
-    if (count != 33) $fatal(1, "autonul_model: %0d parameters in %s, 33 expected", count, path);
+    if (count != 41) $fatal(1, "autonul_model: %0d parameters in %s, 41 expected", count, path);
   endtask
 
 endmodule

@@ -187,6 +187,20 @@ def test_span_table_gives_the_nominal_trim_runs_by_temperature(whole_run):
     assert rows[2][3:] == ["2.7686", "8.6737", "0.82289"]
 
 
+def test_chain_table_gives_each_code_of_the_nominal_trim_runs(whole_run):
+    rows = cells(datasheet.blocks(whole_run)["chain"])
+    assert rows[0][:3] == ["Corner", "Run temperature (C)", "Code"]
+    assert [row[:3] for row in rows[1:4]] == [["tt", "-40", "0"], ["tt", "-40", "2048"], ["tt", "-40", "4095"]]
+    assert rows[5][3:] == ["0.999981", "1.00024", "1.00031", "0.0258938"]
+
+
+def test_chain_table_needs_the_gain_of_every_nominal_run(whole_run):
+    log = whole_run / "trim/tt_temp_27/run.log"
+    log.write_text(log.read_text().replace("chain_gain_code4095_125c = 0.99988\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no line for chain_gain_code4095_125c"):
+        datasheet.blocks(whole_run)
+
+
 def test_startup_table_gives_calib_and_supply(whole_run):
     rows = cells(datasheet.blocks(whole_run)["gmref_startup"])
     assert rows[1] == ["tt", "calib", "10", "9.974", "9.974"]

@@ -160,6 +160,7 @@ def test_bowed_file_gives_its_known_error():
     offsets = read_points(CASES / "trim_points_bowed.txt")
     result = figures(offsets)
     assert result["superposition"] == pytest.approx(500e-6, rel=1e-6)
+    assert result["superposition_2047"] == pytest.approx(-500e-6, rel=1e-6)
     assert result["gap"] == pytest.approx(LSB, rel=1e-6)
     assert result["untrimmed"] == pytest.approx(-21e-3 + sum(geometric(1.77)) / 2, rel=1e-9)
 
@@ -176,6 +177,7 @@ def test_tt_file_gives_its_known_figures():
     assert result["gap"] == pytest.approx(brute_gap(TT_V0, weights(offsets)), rel=1e-9)
     assert result["untrimmed"] == pytest.approx((TT_V0 + TT_V4095) / 2, rel=1e-9)
     assert result["superposition"] == pytest.approx(abs(TT_V2047 - TT_SUM_2047), rel=1e-6)
+    assert result["superposition_2047"] == pytest.approx(TT_V2047 - TT_SUM_2047, rel=1e-6)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -212,7 +214,8 @@ def test_post_prints_the_figures(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == {"range_mv", "cover_mv", "untrimmed_mv", "gap_uv", "superposition_uv", "run_s"}
+    assert set(printed) == {"range_mv", "cover_mv", "untrimmed_mv", "gap_uv", "superposition_uv",
+                            "superposition_2047_uv", "run_s"}
     assert float(printed["run_s"]) == pytest.approx(41.73)
     assert float(printed["range_mv"]) == pytest.approx((TT_V4095 - TT_V0) / 2 * 1e3, abs=1e-4)
     assert float(printed["cover_mv"]) == pytest.approx(TT_V4095 * 1e3, abs=1e-4)
@@ -227,6 +230,7 @@ def test_post_prints_a_known_superposition_error(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["superposition_uv"]) == pytest.approx(500.0, abs=0.01)
+    assert float(printed["superposition_2047_uv"]) == pytest.approx(-500.0, abs=0.01)
 
 
 @pytest.mark.parametrize("case", [None, "trim_points_truncated.txt", "trim_points_garbled.txt"])

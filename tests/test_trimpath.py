@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from autonul.agree import joined_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits/autonul.spice"
 TRIM_PATH = ROOT / "benches/trimpath.inc"
@@ -12,14 +14,8 @@ DECKS = ["follower_trim.inc", "closed.sp", "noise.sp", "loop.sp", "follower.sp",
 
 def instances(text):
     """Subcircuit instances as (name, nodes, cell), continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = []
-    for line in lines:
+    for line in joined_lines(text):
         fields = line.split()
         if fields and fields[0].lower().startswith("x"):
             found.append((fields[0].lower(), [node.lower() for node in fields[1:-1]], fields[-1].lower()))

@@ -7,7 +7,8 @@ output is referred to the 0.70 V reference REF. At start-up a successive
 approximation state machine trims the op-amp's input offset through a twelve-stage
 M/3M sub-binary PMOS current ladder. The ladder's two collectors feed two PMOS
 compensation mirrors that inject their currents into the op-amp's first-stage
-drains. A clocked StrongARM comparator watches the op-amp output in open loop, so
+drains. Every mirror of that chain is cascoded on its diode and its output, so
+its gain stays at 1 at every code and temperature. A clocked StrongARM comparator watches the op-amp output in open loop, so
 its own offset is divided by the op-amp's gain. The IP runs from 1.62 to 1.98 V
 and from -40 to 125 C on the kit's 1.8 V devices.
 
@@ -23,10 +24,10 @@ and from -40 to 125 C on the kit's 1.8 V devices.
                                               |  D1     D2  |                   |
                                               +--+------+---+                   |
                                           IA     ^      ^    IB            comparator <-- REF
-                                         compmirror (lvt PMOS, 1:1)             | Q
+                                         compmirror (PMOS, cascoded 1:1)        | Q
                                                  ^      ^                       v
                                           MA     |      |    MB          sar_cal (d_cosim)
-                                         collectors (NMOS diodes LA, LB)   CLK, RST_N in
+                                         collectors (NMOS, cascoded 1:1)   CLK, RST_N in
                                                  ^      ^                 TRIM[11:0], DONE out
                                           LA     |      |    LB                 |
             VBP -> gmref -> VBT (2.8 uA) -> ladder (12 x M/3M, pfet_01v8) <-- trimdrive <--+
@@ -36,9 +37,9 @@ and from -40 to 125 C on the kit's 1.8 V devices.
 |---|---|---|
 | opamp | circuits/opamp.spice | bias mirror, lvt input pair (ABBA), degenerated NMOS load, second stage, Cc and Rz |
 | gmref | circuits/gmref.spice | replica of four lvt pair units a side driven by REF/34, NMOS mirror load and difference diode, PMOS diode at VBT that biases the ladder source |
-| compmirror | circuits/compmirror.spice | two lvt PMOS mirrors, L = 4 um |
+| compmirror | circuits/compmirror.spice | two PMOS mirrors of 8/4 units with lvt cascodes at VCP, and the 1 uA generators of VCP and VCN |
 | ladder | circuits/ladder.spice | input source, twelve M/3M stages with steering pairs, terminator (typed out by circuits/gen_ladder.py) |
-| collectors | circuits/collectors.spice | NMOS collector diodes at LA and LB and their outputs, 40/4 units |
+| collectors | circuits/collectors.spice | NMOS collector diodes at LA and LB and their outputs, 40/4 units, with 40/2 cascodes at VCN |
 | trimdrive | circuits/trimdrive.spice | inverters that drive the steering gates |
 | fbnet | circuits/fbnet.spice | two tapped res_high_po strings |
 | inswitch | circuits/inswitch.spice | tap and calibration switches, gain decode |
@@ -71,41 +72,45 @@ Figures from `signoff run signoff/autonul.toml`, the whole run at every corner, 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 13.31 | uV | tt | 13.31 | 13.31 | met, every leaf extracted |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 26.507 | uV | ff_hot | 0.76967 | 26.507 | met, every leaf extracted |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, typical corner (whole circuit) | at most 200 | 7.1246 | uV | tt | 7.1246 | 7.1246 | met, every leaf extracted |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model (whole circuit, extracted core) | at most 200 | 13.579 | uV | ff_hot | 7.1246 | 13.579 | met, every leaf extracted |
 | Done flag after reset release (whole circuit) | at most 1.5 | 1.315 | ms | tt | 1.315 | 1.315 | met, every leaf extracted |
-| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 20.875 | uV | tt sample 15 | 0.5949 | 20.875 | met, model |
-| Model offset after calibration against the whole circuit at the same corner | at most 60 | 1.7316 | uV | ff_hot | 0.55867 | 1.7316 | met, model against every leaf extracted |
-| Correction range, half span, input-referred | at least 10 | 14.813 | mV | ss_cold temp=-40 | 14.813 | 17.78 | met, every leaf extracted |
-| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 12.011 | mV | ss_cold sample 2 | 12.011 | 18.768 | met, every leaf extracted |
-| Largest gap between sorted correction values, input-referred | at most 80 | 35.728 | uV | ff_hot temp=27 | 29.631 | 35.728 | met, every leaf extracted |
-| Largest gap between sorted correction values, every sample | at most 80 | 37.45 | uV | tt sample 12 | 25.853 | 37.45 | met, every leaf extracted |
-| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 246.53 | kHz | ss_cold temp=125 | 246.53 | 464.14 | met, every leaf extracted |
-| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 62.727 | deg | ff_hot temp=125 | 62.727 | 80.986 | met, every leaf extracted |
-| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 71.486 | deg | ff_hot gain=4 temp=-40 | 71.486 | 90.436 | met, every leaf extracted |
-| Supply current with the clock stopped, after calibration | at most 0.3 | 0.21869 | mA | tt | 0.21869 | 0.21869 | met, every leaf extracted |
-| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 34.72 | nV/rtHz | ff_hot | 24.303 | 34.72 | met, every leaf extracted (stretch) |
+| Offset after calibration for every mismatch sample (model fed each sample's transistor offset, gain, pole, weights and comparator offset) | at most 200 | 26.531 | uV | tt sample 17 | 0.0904 | 26.531 | met, model |
+| Model offset after calibration against the whole circuit at the same corner | at most 60 | 0.8624 | uV | ff_hot | 0.60439 | 0.8624 | met, model against every leaf extracted |
+| Correction range, half span, input-referred | at least 10 | 14.375 | mV | ss_cold temp=-40 | 14.375 | 15.719 | met, every leaf extracted |
+| Distance from zero to the nearer end of the correction window, every sample | at least 0 | 11.058 | mV | ss_cold sample 2 | 11.058 | 16.432 | met, every leaf extracted |
+| Largest gap between sorted correction values, input-referred | at most 80 | 29.21 | uV | ff_hot temp=27 | 27.139 | 29.21 | met, every leaf extracted |
+| Largest gap between sorted correction values, every sample | at most 80 | 31.843 | uV | tt sample 12 | 23.498 | 31.843 | met, every leaf extracted |
+| Closed-loop -3 dB bandwidth at gain 32 into 10 pF parallel 20 kOhm (extracted core) | at least 200 | 246.59 | kHz | ss_cold temp=125 | 246.59 | 464.23 | met, every leaf extracted |
+| Phase margin of the op-amp as unity-gain follower into 10 pF parallel 20 kOhm (extracted core) | at least 50 | 62.889 | deg | ff_hot temp=125 | 62.889 | 81.246 | met, every leaf extracted |
+| Phase margin of the closed-loop amplifier at each gain setting into 10 pF parallel 20 kOhm | at least 50 | 71.523 | deg | ff_hot gain=4 temp=-40 | 71.523 | 90.414 | met, every leaf extracted |
+| Supply current with the clock stopped, after calibration | at most 0.3 | 0.22069 | mA | tt | 0.22069 | 0.22069 | met, every leaf extracted |
+| Input-referred noise at 10 kHz, gain 32, from .noise on the schematic (an estimate: ngspice has no periodic noise analysis) | at most 35 | 34.123 | nV/rtHz | ff_hot | 24.285 | 34.123 | met, every leaf extracted (stretch) |
 | Failed checks of the self-checking Icarus bench of the calibration state machine against the model | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | Unknown outputs of the calibration state machine after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, logic bench |
 | DRC, routing and antenna violations of the calibration logic after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, flow |
 | Worst setup slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 14997 | ns | tt | 14997 | 14997 | met, flow |
 | Worst hold slack of the routed calibration logic at slow and fast corners with a 5% derate | at least 0 | 0.233 | ns | tt | 0.233 | 0.233 | met, flow |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches) | at most 100 | 122.65 | uV | tt sample 18 | 10.022 | 122.65 | missed, every leaf extracted (stretch) |
-| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners | at most 100 | 58.849 | uV | ff_hot | 32.268 | 58.849 | met, every leaf extracted |
-| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 16.31 | uV | tt sample 6 | 1.1088 | 16.31 | met, every leaf extracted |
-| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 7.2437 | uV | tt sample 2 | 0.2593 | 7.2437 | met, model against every leaf extracted |
-| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9469 |  | ff_hot temp=-40 | 3.9469 | 4.0335 | met, every leaf extracted |
-| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.813 |  | ff_hot temp=-40 | 7.813 | 8.1148 | met, every leaf extracted |
-| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.324 |  | ff_hot temp=-40 | 15.324 | 16.378 | met, every leaf extracted |
-| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.612 |  | ff_hot temp=-40 | 29.612 | 33.25 | met, every leaf extracted |
-| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.14 |  | ff_hot | 30.14 | 32.352 | met, every leaf extracted |
-| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.972 | us | ss_cold | 24.972 | 24.984 | met, every leaf extracted |
-| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | -1.7316 | uV | ff_hot | -1.7316 | 0.7793 | met, model against every leaf extracted |
-| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | 7.2437 | uV | tt sample 2 | 0.2593 | 7.2437 | met, model against every leaf extracted |
-| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 1.2108 | uV | ff_hot | 0.34401 | 1.2108 | met, model against every leaf extracted |
-| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | 0.76373 | uV | tt sample 3 | 0.65544 | 0.76373 | met, model against every leaf extracted |
-| Worst difference between the model and the block runs at check codes beside the calibrated codes (2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.074685 |  | ss_cold | 0.0287 | 0.074685 | met, model |
-| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 14.199 | uV | tt sample 1 | 4.7428 | 14.199 | met, model |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, every mismatch sample at the typical corner (op-amp as follower through the reset switches) | at most 100 | 130.01 | uV | tt sample 29 | 7.3019 | 130.01 | missed, every leaf extracted (stretch) |
+| Worst offset change at -40 and 125 C with the code held from a 27 C calibration, nominal circuit at the slow and fast corners | at most 100 | 91.033 | uV | ff_hot | 19.169 | 91.033 | met, every leaf extracted |
+| Largest change of the trim chain's current gain (D1 - D2 over LA - LB) at codes 0, 2048 and 4095 from its 27 C value, at -40 and 125 C, nominal circuit | at most 1 | 0.056669 | % | ff_hot | 0.033693 | 0.056669 | met, every leaf extracted |
+| Offset after calibration, gain 32, inputs at REF through the Hall plate model, every mismatch sample at the typical corner (whole circuit) | at most 200 | 18.676 | uV | tt sample 7 | 0.64441 | 18.676 | met, every leaf extracted |
+| Model offset after calibration against the whole circuit, every mismatch sample at the typical corner | at most 60 | 7.5409 | uV | tt sample 2 | 0.371 | 7.5409 | met, model against every leaf extracted |
+| Closed-loop gain at setting 4, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 3.4, at most 4.6 | 3.9471 |  | ff_hot temp=-40 | 3.9471 | 4.0337 | met, every leaf extracted |
+| Closed-loop gain at setting 8, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 6.8, at most 9.2 | 7.8139 |  | ff_hot temp=-40 | 7.8139 | 8.1158 | met, every leaf extracted |
+| Closed-loop gain at setting 16, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 13.6, at most 18.4 | 15.328 |  | ff_hot temp=-40 | 15.328 | 16.382 | met, every leaf extracted |
+| Closed-loop gain at setting 32, from the Hall plate model to OUT at 10 Hz, within 15% of nominal | at least 27.2, at most 36.8 | 29.625 |  | ff_hot temp=-40 | 29.625 | 33.269 | met, every leaf extracted |
+| Gain that the calibration run measures with its 1 mV step, within 15% of 32; every gain-32 row divides by it | at least 27.2, at most 36.8 | 30.156 |  | ff_hot | 30.156 | 32.369 | met, every leaf extracted |
+| Time from the comparator's decision to the clock edge that samples it, worst of the twelve decisions | at least 20 | 24.973 | us | ss_cold | 24.973 | 24.985 | met, every leaf extracted |
+| Model offset at the whole circuit's final code less the whole circuit's offset | at least -60, at most 60 | -0.8624 | uV | ff_hot | -0.8624 | 0.8612 | met, model against every leaf extracted |
+| Model offset at the whole circuit's final code less the whole circuit's offset, every mismatch sample at the typical corner | at least -60, at most 60 | 7.5409 | uV | tt sample 2 | 0.371 | 7.5409 | met, model against every leaf extracted |
+| Whole circuit's follower offset at code 0 less the model's v0, evidence that the block runs draw the whole circuit's values | at least -20, at most 20 | 2.2368 | uV | ff_hot | -0.19702 | 2.2368 | met, model against every leaf extracted |
+| Whole circuit's follower offset at code 0 less the model's v0, every mismatch sample at the typical corner | at least -20, at most 20 | -0.17451 | uV | tt sample 2 | -0.17451 | -0.13629 | met, model against every leaf extracted |
+| Worst difference between the model and the block runs at check codes that no parameter is fitted from, two in each half of the code range (708, 1640, 2211, 2688), as a fraction of the LSB weight w0 | at most 0.5 | 0.11709 |  | ss_cold | 0.086228 | 0.11709 | met, model |
+| Offset after calibration in the model, mismatch samples 1 to 3 at the typical corner | at most 200 | 11.925 | uV | tt sample 3 | 1.2123 | 11.925 | met, model |
+| Model offset at the whole circuit's final code less the whole circuit's offset, with 4 mV added to the threshold of the op-amp's INM input units so that the code ends below 2048 | at least -60, at most 60 | 0.22077 | uV | tt | 0.22077 | 0.22077 | met, model against every leaf extracted |
+| Whole circuit's follower offset at code 0 less the model's v0, with 4 mV added to the threshold of the op-amp's INM input units | at least -20, at most 20 | -0.24766 | uV | tt | -0.24766 | -0.24766 | met, model against every leaf extracted |
+| Whole circuit's final code with 4 mV added to the threshold of the op-amp's INM input units, evidence that agree_shift holds the model below 2048 | at most 2047 | 1568 |  | tt | 1568 | 1568 | met, model against every leaf extracted |
 
 <!-- end of results -->
 
@@ -140,22 +145,25 @@ signoff/autonul.limits.toml, which is a locked copy. Only a run whose last line
 is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet
 are listed in signoff/pending, and CI prints that list.
 
-The whole run of `signoff run signoff/autonul.toml` on 2026-12-24, with every
-leaf extracted and the faults included, took 20 min 32 s of wall time on the
-same machine (AMD EPYC, 8 cores, a calib run at tt in 1 min 6 s) and 140 min
-of CPU time (user and system time of signoff and every simulator that it
-waited for, printed by `python3 -m autonul.cputime`). Its runs add up to
-138 min (trim 46, model 39, agree 18, calib 17, drift 9, the rest 10), and the
-four planted faults took 2 min 9 s of wall time after the rows. An earlier
-whole run of the same day, before the last six leaves were drawn, took 59 min
-18 s and 391 min of CPU time on another machine of 8 cores. CI also runs
+The whole run of `signoff run signoff/autonul.toml` on 2026-12-25, with the
+cascoded trim chain, every leaf extracted and the faults included, took 37 min
+3 s of wall time on an AMD EPYC machine of 8 cores, where a calib run at tt
+alone takes 1 min 15 s, and 251 min of CPU time (user and system time of
+signoff and every simulator that it waited for). Its runs add up to 252 min
+(model 89, trim 77, agree 29, calib 27, drift 15, agree_shift 4, the rest 11),
+and the four planted faults took 3 min 5 s of wall time after the rows. The
+same benches took 1.6 to 2.3 times as long as in the whole run of 2026-12-24
+before the chain was cascoded (20 min 32 s and 140 min), while a calib run
+alone took 1 min 15 s against 1 min 6 s. The rest of that rise appears only
+with the runs side by side, and its cause was not looked into. CI also runs
 the configuration of each drawn leaf (signoff/opamp.toml, gmref, compmirror,
 ladder, collectors, trimdrive, fbnet, inswitch, comparator and digbuf), which
-checks DRC, LVS and one row on that leaf alone. CI as a whole (.ci/run on a
-clean clone, empty HOME, 2026-12-25, same machine) took 26 min 9 s of wall time
-and 173 min of CPU time (the shell's `times` for its children), under the 60
-minutes but over the 150 minutes of CPU that it aims at; the overrun and the
-ways tried to cut it are in signoff/pending and doc/failures.rst.
+checks DRC, LVS and one row on that leaf alone. Before the chain was cascoded,
+CI as a whole (.ci/run on a clean clone, empty HOME, 2026-12-25, same machine)
+took 23 min 56 s to 26 min 9 s of wall time and 154 to 173 min of CPU time
+(the shell's `times` for its children), under the 60 minutes but over the 150
+minutes of CPU that it aims at; the overrun and the ways tried to cut it are
+in signoff/pending and doc/failures.rst.
 
 Each bench prints its time. The decks print run_s, the elapsed time that
 ngspice reports at the end of the run, because this ngspice build gives no CPU
@@ -185,9 +193,9 @@ doc/layout_png.py (run with $PYTHON_EXE) draws the pictures from build/layout/.
 | Block | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|
 | opamp | 108.90 x 77.94 | 8487 | input pair common-centroid, A B B A over B A A B, with a dummy at each end of both rows, in a tap ring; NMOS load row dummy, A, B, B, A, dummy, sharing the pair's columns; 12 kOhm degeneration resistors stacked in one orientation under the load row and the second stage; second-stage NMOS level with the load row; Cc (MIM) under the output PMOS with its metal3 bottom plate on OUT; OUT, VDD and the XMN2 source on straps of their own with via arrays of at least 2 x 2 cuts, and the VDD and VSS pins beside the second stage; bias row and its filter resistor above |
-| compmirror | 57.73 x 14.06 | 812 | one row of eight 8/4 lvt units, the two mirrors interdigitated and mirrored about the row's centre (diode A, output B, output A, diode B, then the same in reverse), a dummy at each end, in one n-well whose top side is the VDD bus |
+| compmirror | 141.40 x 13.00 | 1838 | bias NMOS (the VCN self-cascode beside its copy, all in one orientation) in a substrate ring at the left; one n-well ring holding the bias PMOS, a row of eight lvt 8/2 cascodes (CDA COA COA CDA, CDB COB COB CDB) and a row of sixteen 8/4 mirror units, DA DB OA OB OA OB DA DB mirrored about the centre, so all four devices share the row's centroid, a dummy at each end |
 | ladder | 64.05 x 86.05 | 5512 | regular array of identical 10/2.5 units (the twelve M/3M stages and the terminator) inside a ring of dummies, 111 units with 49 dummies; the input source, two 4/1 fingers of the bias diode's geometry, in column 0 beside the array |
-| collectors | 169.60 x 25.22 | 4277 | one row of 40/4 diode and output units (two fingers each) of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, dummies at both ends, substrate guard ring |
+| collectors | 200.80 x 25.22 | 5064 | one row of 40/4 diode and output units (two fingers each) of both sides, DA DB OA OB mirrored about the centre with the sides exchanged, continued by the four 40/2 cascodes CDA CDB COB COA, so each side's pair shares one centroid, dummies at both ends, substrate guard ring |
 | gmref | 164.40 x 61.43 | 10099 | replica pair drawn as the op-amp's array (40/2 lvt units, A B B A over B A A B, a dummy at each end of both rows) in one n-well strapped to CS; tail and ladder bias diode in one VDD well beside it; divider of 34 horizontal 0.69 um bars between a dummy at top and bottom; two rows of eighteen 4/8 NMOS units, A B A B A B D O O D B A B A B A between end dummies, gates facing a shared NA and NB channel |
 | fbnet | 32.67 x 30.27 | 989 | one row of 24 vertical 0.69 um res_high_po bars, one a segment, in one orientation, the P and N twins side by side (P1 N1 N2 P2, P3 N3 N4 P4 and on), a dummy at each end with both heads on VSS, every port on the tap edge that faces inswitch, substrate guard ring |
 | inswitch | 25.42 x 17.69 | 450 | one row of fourteen identical lvt 4/0.15 switches, each P switch mirrored about the centre from its N switch of the same gain (4, 8, 16, 32 outward), XSAP opposite XSAR, XSAZ opposite a dummy, a dummy at each end; decode gates in a row of their own above, the gain NOR3 gates centred on the axis, each enable reaching both switches of its pair over equal lengths |
@@ -242,30 +250,43 @@ positive.
 model/autonul_model.sv is a real-number SystemVerilog model of the calibration
 loop around the same rtl/sar_cal.sv. Its parameters come from block runs of the
 extracted leaves at the corner or mismatch sample in question
-(benches/model_blocks.inc, run by autonul/model.py). The 29 follower points
+(benches/model_blocks.inc, run by autonul/model.py). The 38 follower points
 are solved in one dc sweep over a code node (doc/failures.rst):
 
 | Parameter | Block run |
 |---|---|
 | v0, w0 to w11 | follower offset at code 0 and at each bit alone |
 | u0 to u10 | follower offset at 2048 plus each lower bit, less that at 2048 |
-| bow_a, bow_b | least-squares bow from codes 1023, 1536 and 2047 |
+| t0 to t9 | follower offset at 1024 plus each lower bit, less that at 1024 |
 | a0, p1 | open-loop gain and pole, AC with the loop broken at the inverting input |
 | swing_low, swing_high | OUT - REF at the rails in detection |
 | vc | comparator offset, a bisection of eight STROBE edges over +-48 mV in one transient; the model bench fails on an offset at the range's edge |
 | shift, shift_slope | gain-32 offset less follower offset at codes 2048 and 3072, as a line in the follower offset |
 
-A bit's step depends on what the collectors already carry. Once bit 11 loads
-LA, a lower bit moves the offset by u_i, which differs from its step w_i from
-code 0 by up to 13% at tt and 18.5% at ff_hot, and these steps add up to
-within a few uV (scratch block runs of the nominal extracted core with more
-codes, doc/failures.rst). For a code with bit 11 the residual is therefore
-v(c) = v0 + w11 + sum of b_i u_i. Below 2048 it is
-v(c) = v0 + s(c) + g(s(c)) - sum of b_i g(w_i), with s(c) the sum of the
-weights of the set bits and g(x) = bow_a x |x|^0.5 + bow_b x |x|, which keeps
-the single-bit weights exact and bends the sum of several bits. In the
-whole run every final code, of the whole circuit and of the model, keeps bit
-11, and only the record's uniform draw reaches codes below 2048.
+A bit's step depends on what the collectors already carry. On top of bit 11
+a lower bit moves the offset by u_i and on top of bit 10 by t_i, which differ
+from its step w_i from code 0. With the cascoded chain they are 0.6% to 2.1%
+smaller at tt and ss_cold, and at ff_hot up to 18% larger at bit 0. Steps
+taken on top of the same upper bit add up to within a small fraction of w0
+near the calibrated codes. The residual at code c, with b_i its bits, is:
+
+| Codes | v(c) |
+|---|---|
+| 2048 to 4095 | v0 + w11 + sum of b_i u_i over i = 0 to 10 |
+| 1024 to 2047 | v0 + w10 + sum of b_i t_i over i = 0 to 9 |
+| 0 to 1023 | v0 + sum of b_i (w_i + (t_i - w_i) a_i / w10) over i = 0 to 9, with a_i the sum of w_j over the set bits j above i |
+
+Below 1024 the bits are thus added from the top down, and each step moves
+from w_i toward t_i in proportion to the weight already set above it. For a
+chain whose offset is a smooth function of the steered current this rule is
+exact to first order in the function's curvature. In scratch block runs of the
+schematics at tt with more codes, the plain sum of the w_i missed code 1023 by
+1.5 w0 and this rule by 0.03 w0.
+
+Without the threshold shift of the agree_shift bench, every final code of the
+whole run, of the whole circuit and of the model, keeps bit 11. Both draws of
+the offset record reach codes below 2048 (doc/record.rst), the normal draw
+through the lower tail of the samples' v0.
 
 The op-amp leaves its follower state when AZ falls. While CAL = 1 and
 AZ = 0, OUT - REF = a0 v(c) (1 - exp(-p1 t)), timed from the fall of AZ and
@@ -274,11 +295,13 @@ after every other event of its time step, so an AZ edge on the same clock
 edge is seen first, and the comparator gives 1 above vc. The offset after
 calibration is v(code) plus the mode shift.
 
-The model bench prints offset_uv and the 25 us gain that it used, bow_fit_uv
-(the bow's worst residual at its three points) and check_uv, the worst
-difference between the model and the block runs at codes 2211 and 2688, which
-lie beside the calibrated codes and which the model is not built from. The
-project row model_check holds check_uv to half of w0 at every corner.
+The model bench prints offset_uv and the 25 us gain that it used, and
+check_uv, the worst difference between the model and the block runs at the
+check codes, which the model is not built from. Two lie above 2048 beside
+the calibrated codes (2211 and 2688) and two below it (708, which the
+record's uniform draw reaches, and 1640, near the highest code at which a search
+can end below 2048). The project row model_check holds check_uv to half of w0
+at every corner.
 
 The block deck instantiates the leaves in the order of circuits/autonul.spice,
 so that a mismatch sample draws the same values there as in the whole circuit.
@@ -297,6 +320,22 @@ would pass a model whose v0 or weights are wrong. same_code_uv compares the
 two at the same code, and v0_difference_uv shows that the block runs draw the
 whole circuit's mismatch. code_difference has no limit, because in a
 sub-binary ladder nearly equal corrections can lie hundreds of codes apart.
+
+A nominal part calibrates above 2048, so the agree_shift bench runs the same
+command with `--shift 0.004` to hold the model below it. The command then adds
+4 mV to the delvto of every unit of the op-amp's input pair whose gate is INM,
+by alter before the first analysis, in the whole-circuit deck and in the block
+deck alike. The units are found by their gate in the run's netlist, because
+the extracted op-amp numbers its devices (16 fingers of 10/2 on that side).
+The shift lowers their threshold magnitude and raises the follower offset by
+about 3.6 mV at tt, so the search clears bit 11 and ends near code 1570.
+circuits/ stays unchanged. Its rows at tt are:
+
+| Row | Figure | Limit |
+|---|---|---|
+| agree_shift_same_code | same_code_uv | +/-60 uV |
+| agree_shift_v0 | v0_difference_uv | +/-20 uV |
+| agree_shift_code | circuit_code, the whole circuit's final code | at most 2047 |
 
 The offset record, after a whole run:
 
