@@ -376,6 +376,17 @@ Systematic offset of the drawn comparator
   halves, each routing its own side's nets, would remove the systematic
   part; it is not drawn yet.
 
+Source stepping at code 4095 with the cascoded chain
+  In the trim driver's own configuration (trimdrive extracted, the other
+  leaves from their schematics) the trim bench fell back to source stepping
+  at ss_cold in all three temperatures, at code 4095 of the dc sweep, where
+  the LB side of the cascoded chain carries no current and its nodes are
+  held only by leakage, and in some of the chain-gain operating points.
+  trimpost refuses those runs, so trim_gap of that configuration is open in
+  signoff/pending. ``.option itl1=400`` and ``.option rshunt=1e12`` in the
+  deck changed nothing (``signoff sim signoff/trimdrive.toml trim --corner
+  ss_cold``). With every leaf extracted no run of the whole run fell back.
+
 Other ways to faster operating points
   At a mismatch sample each follower operating point of the model deck took
   about 4.7 s (137 s for 29 points at tt sample 6, run alone), against
